@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of esstilt
+# ----------------------------------------------------------------------------
+TCLSH ?= tclsh
+FLOW  := $(TCLSH) scripts/flow.tcl
+
+.PHONY: all rtl test system slice nodeset signoff clean
+
+all: rtl
+
+rtl:
+	$(FLOW) rtl
+
+test: rtl
+	$(FLOW) test
+
+system: rtl
+	$(FLOW) system
+
+slice: rtl
+	$(FLOW) slice
+
+nodeset:
+	$(FLOW) nodeset
+
+signoff: rtl
+	$(FLOW) signoff
+
+clean:
+	$(FLOW) clean

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# startup.tcl  bias and amplifier start-up in a 10 us supply ramp
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+
+# RST_N stays low, so CAL holds every generator on A and the output rests
+# near zero. I_REF is read as the voltage across R_REF, which must stay within
+# 1% of its final value, and each of the output difference and common mode
+# within 1% of full scale (16 mV).
+set stop_time 29.5e-6
+set final_span 1e-6
+
+set dir [bench::run_dir]
+set vvp [bench::compile_logic $dir]
+
+set deck [bench::header "esstilt start-up bench"]
+append deck "VBS BSS 0 0\n"
+append deck [bench::clock_source "" 250e-9 500e-9]
+append deck [bench::reset_source [list 40e-6]]
+append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+append deck [bench::include benches/harness.sp]
+append deck ".option noinit klu\n.control\nset num_threads=1\n"
+append deck "save v(outp) v(outn) v(xdut.xbias.fb)\n"
+append deck "tran 1n $stop_time 0 200n\n"
+append deck "let vdiff = v(outp) - v(outn)\n"
+append deck "let vcm = (v(outp) + v(outn)) / 2\n"
+append deck "let vrref = v(xdut.xbias.fb)\n"
+append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+append deck "wrdata $dir/record.txt vdiff vcm vrref\n"
+append deck "quit\n.endc\n.end\n"
+
+bench::run_ngspice $dir startup $deck
+
+set record [measure::read_table $dir/record.txt]
+set times  [measure::column $record time]
+set start  [expr {$stop_time - $final_span}]
+set latest 0.0
+foreach {name band} {vrref 0.01 vdiff 0.016 vcm 0.016} {
+    set values [measure::column $record $name]
+    set final [measure::window_mean $times $values $start $stop_time]
+    if {$name eq "vrref"} {
+        set band [expr {$band * $final}]
+        bench::figure iref_final_v $final
+    }
+    set latest [expr {max($latest, [measure::last_outside $times $values $final $band])}]
+}
+if {$latest > $start} {
+    error "startup: still moving in the last microsecond of the record"
+}
+bench::figure settle_us [expr {$latest * 1e6}]

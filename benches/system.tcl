@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# system.tcl  whole-circuit transient at one stream density
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+
+# ----------------------------------------------------------------------------
+# Timeline
+# ----------------------------------------------------------------------------
+# RST_N at 30 us, a settling slot and five trial slots and a verify slot of
+# 16 clocks, so DONE rises at the 112th rising edge after release. The analog
+# clock and the stream start two clocks before DONE, and the FIR fills within
+# the 20 us that each density gets to settle.
+set period     500e-9
+set first_rise 250e-9
+set release    30e-6
+set done_time  [expr {$first_rise + (int(($release - $first_rise) / $period) + 112) * $period}]
+set clock_on   [expr {$done_time - 2 * $period}]
+set settle     20e-6
+set window     128
+set tmax       [expr {[info exists env(ESSTILT_TMAX)] ? $env(ESSTILT_TMAX) : "50n"}]
+
+set density  [expr {int(round([bench::env_number SIGNOFF_DENSITY]))}]
+set slice    [expr {[info exists env(ESSTILT_SLICE)] ? $env(ESSTILT_SLICE) : 0}]
+if {$density ni {1 4 7}} {
+    error "system: density must be 1, 4 or 7 eighths, not $density"
+}
+
+# The 7/8 run first holds 1/8 for 40 us after DONE, then steps.
+if {$density == 7} {
+    set step_time [expr {$done_time + 40e-6 + $period / 2}]
+    set levels [list 1 $clock_on 7 $step_time]
+    set window_start [expr {$step_time - $period / 2 + $settle}]
+} else {
+    set step_time ""
+    set levels [list $density $clock_on]
+    set window_start [expr {$done_time + $settle}]
+}
+set window_stop [expr {$window_start + $window * $period}]
+set stop_time   [expr {$window_stop + 0.1e-6}]
+
+# A slice for CPU projection: 20 switching clocks after DONE
+if {$slice} {
+    set stop_time [expr {$done_time + 20 * $period}]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+set dir [bench::run_dir]
+set vvp [bench::compile_logic $dir]
+
+set far1 "xdut.xs1_31"
+set far2 "xdut.xs2_31"
+set saves [list v(outp) v(outn) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)]
+foreach cell [list $far1 $far2] {
+    foreach node {gpa gpb gna gnb} {
+        lappend saves v($cell.$node)
+    }
+}
+lappend saves v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
+set margins {}
+foreach bench {1 2} {
+    foreach {device kind} {xpc31 pfet_01v8 xnc31 nfet_01v8 xpg31 pfet_01v8 xng31 nfet_01v8} {
+        set handle "@m.xdut.xgen$bench.$device.msky130_fd_pr__$kind"
+        lappend saves "${handle}\[vds\]" "${handle}\[vdsat\]"
+        lappend margins $handle
+    }
+}
+
+set deck [bench::header "esstilt system bench, density $density/8"]
+append deck [bench::clock_source $clock_on $first_rise $period]
+append deck [bench::stream_source $levels $first_rise $period $stop_time]
+append deck [bench::reset_source [list $release]]
+append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+append deck [bench::include benches/harness.sp]
+append deck ".option noinit klu\n.control\nset num_threads=1\n"
+append deck "save [join $saves]\n"
+append deck "tran 1n $stop_time 0 $tmax\n"
+set index 0
+foreach handle $margins {
+    append deck "let margin$index = abs(${handle}\[vds\]) - abs(${handle}\[vdsat\])\n"
+    incr index
+}
+append deck "let vdiff = v(outp) - v(outn)\n"
+append deck "let idd = -i(vdd)\n"
+append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+append deck "wrdata $dir/record.txt vdiff idd v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)"
+for {set index 0} {$index < [llength $margins]} {incr index} {
+    append deck " margin$index"
+}
+append deck "\nwrdata $dir/gates.txt"
+foreach cell [list $far1 $far2] {
+    foreach node {gpa gpb gna gnb} {
+        append deck " v($cell.$node)"
+    }
+}
+append deck " v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)\n"
+append deck "quit\n.endc\n.end\n"
+
+set log [bench::run_ngspice $dir system $deck]
+set cpu [bench::cpu_seconds $log]
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+set record [measure::read_table $dir/record.txt]
+set times  [measure::column $record time]
+set vdiff  [measure::column $record vdiff]
+set vdd    [bench::env_number SIGNOFF_VDD]
+
+set done_seen [lindex [measure::crossings $times [measure::column $record v(done)] [expr {$vdd / 2}] rise] 0]
+if {$done_seen eq "" || abs($done_seen - $done_time) > $period} {
+    error "system: DONE rose at '$done_seen', expected near $done_time"
+}
+
+set code 0.0
+foreach bit {0 1 2 3 4} {
+    set level [lindex [measure::column $record v(trim$bit)] end]
+    set code [expr {$code + ($level > $vdd / 2 ? (1 << $bit) : 0)}]
+}
+if {[lindex [measure::column $record v(trimh)] end] > $vdd / 2} {
+    set code [expr {$code + 0.5}]
+}
+bench::figure trim_code $code
+bench::figure cpu_s $cpu
+
+if {$slice} {
+    exit 0
+}
+
+set ideal [expr {(2.0 * $density / 8.0 - 1.0) * 0.8}]
+set mean  [measure::window_mean $times $vdiff $window_start $window_stop]
+bench::figure dc_level_v $mean
+bench::figure dc_error_pct [expr {abs($mean - $ideal) / 1.6 * 100.0}]
+
+if {$density == 4} {
+    set idd [measure::window_mean $times [measure::column $record idd] $window_start $window_stop]
+    bench::figure idd_ma [expr {$idd * 1e3}]
+}
+
+if {$density == 7} {
+    set before [measure::window_mean $times $vdiff [expr {$step_time - 16 * $period}] $step_time]
+    set span [expr {int(round(($window_stop - $step_time) / $period)) - 1}]
+    set settle_us [measure::settle_time $times $vdiff $step_time $before $mean $period $span 0.01]
+    bench::figure settle_us [expr {$settle_us * 1e6}]
+}
+
+# smallest drain margin over the density window, far pair of each bench
+set columns {}
+for {set index 0} {$index < [llength $margins]} {incr index} {
+    lappend columns [measure::column $record margin$index]
+}
+set low [measure::window_min $times $columns $window_start $window_stop]
+bench::figure drain_margin_mv [expr {$low * 1e3}]
+
+# non-overlap at the switch gates of the farthest cell of each bench
+set gates [measure::read_table $dir/gates.txt]
+set gtimes [measure::column $gates time]
+set half [expr {$vdd / 2}]
+set all_gaps {}
+foreach cell [list $far1 $far2] other [list 2 1] {
+    set data {}
+    foreach node {gpa gpb} {
+        lappend data [list $gtimes [measure::column $gates v($cell.$node)] $half fall]
+    }
+    foreach node {gna gnb} {
+        lappend data [list $gtimes [measure::column $gates v($cell.$node)] $half rise]
+    }
+    set idle [list \
+        [list $gtimes [measure::column $gates v(xdut.ph${other}bf)] $half fall] \
+        [list $gtimes [measure::column $gates v(xdut.ph${other}f)] $half rise]]
+    lappend all_gaps {*}[measure::gaps $data $idle $done_time [expr {$period / 4}]]
+    lappend all_gaps {*}[measure::gaps $idle $data $done_time [expr {$period / 4}]]
+}
+bench::figure gap_min_ns [expr {[tcl::mathfunc::min {*}$all_gaps] * 1e9}]
+bench::figure gap_max_ns [expr {[tcl::mathfunc::max {*}$all_gaps] * 1e9}]

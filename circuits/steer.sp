@@ -1,0 +1,82 @@
+* ----------------------------------------------------------------------------
+* steer.sp  steering switches, tap latch and decode of one pair
+* ----------------------------------------------------------------------------
+* PH and PHB are the own bench's phase, PHO and PHOB the other bench's. CAL is
+* the buffered calibration line, high with both phases parked low, and CALB its
+* complement.
+.subckt steer VDD VSS TAP PH PHB PHO PHOB CAL CALB P N A B VCM
+
+* ----------------------------------------------------------------------------
+* Tap inverter
+* ----------------------------------------------------------------------------
+* minimum devices, the tap line sees one gate
+XTIN  TAPB TAP  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTIP  TAPB TAP  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Data latch, transparent while PH is low
+* ----------------------------------------------------------------------------
+XLTN  TAPB PHB  LX   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLTP  TAPB PH   LX   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLIN  D    LX   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLIP  D    LX   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* keeper, L=1 so that the input gate overrides it while PH is low
+XLKN  LX   D    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLKP  LX   D    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLDN  DN   D    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLDP  DN   D    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Decode
+* ----------------------------------------------------------------------------
+* Every data gate is one stage from the phase lines, so the four switch
+* gates of a cell move together and the non-overlap reaches them whole.
+
+* GPA low steers P to A: not (PH and D, or CAL)
+XAPN1 GPA  PH   APX  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAPN2 APX  D    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAPN3 GPA  CAL  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAPP1 APY  PH   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAPP2 APY  D    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAPP3 GPA  CAL  APY  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* GNA high steers N to A: not ((PHB or D) and CALB)
+XANN1 ANX  PHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XANN2 ANX  D    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XANN3 GNA  CALB ANX  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XANP1 ANY  PHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XANP2 GNA  D    ANY  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XANP3 GNA  CALB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* GPB low steers P to B: not (PH and DN)
+XBPN1 GPB  PH   BPX  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBPN2 BPX  DN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBPP1 GPB  PH   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBPP2 GPB  DN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GNB high steers N to B: not (PHB or DN)
+XBNN1 GNB  PHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBNN2 GNB  DN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBNP1 BNY  PHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBNP2 GNB  DN   BNY  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Switches
+* ----------------------------------------------------------------------------
+* lvt on both sides, since the buses sit near 0.86 V at 1.71 V, and small
+* to keep charge injection low. The VCM switches take the other phase directly.
+XSPA  A    GPA  P    VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSPB  B    GPB  P    VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSPV  VCM  PHOB P    VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSNA  A    GNA  N    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSNB  B    GNB  N    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSNV  VCM  PHO  N    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Drain capacitors
+* ----------------------------------------------------------------------------
+* 77 fF holds a floating drain within 0.1 V at 2.32 uA over a 3 ns gap
+XCP   P    VSS  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+XCN   N    VSS  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+
+.ends steer

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  deck writing and ngspice runs for command benches
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc bench::env_number {name} {
+    global env
+    if {![info exists env($name)] || ![string is double -strict $env($name)]} {
+        error "bench: environment variable $name is missing or not a number"
+    }
+    return $env($name)
+}
+
+proc bench::env_path {name} {
+    global env
+    if {![info exists env($name)] || ![file exists $env($name)]} {
+        error "bench: environment variable $name is missing or names no file"
+    }
+    return [file normalize $env($name)]
+}
+
+proc bench::run_dir {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "bench: SIGNOFF_DIR is not set, so this bench runs under signoff only"
+    }
+    file mkdir $env(SIGNOFF_DIR)
+    return [file normalize $env(SIGNOFF_DIR)]
+}
+
+# Compiled afresh in the run folder, so that a run never meets a stale build
+proc bench::compile_logic {dir} {
+    variable root
+    set output [file join $dir esstilt_cosim.vvp]
+    exec iverilog -g2012 -o $output \
+        [file join $root rtl esstilt_logic.sv] [file join $root rtl esstilt_cosim.sv]
+    return $output
+}
+
+proc bench::include {path} {
+    variable root
+    return ".include [file join $root $path]\n"
+}
+
+proc bench::header {title} {
+    set text "$title\n"
+    append text ".include [env_path SIGNOFF_HEADER]\n"
+    append text ".include [env_path SIGNOFF_NETLIST]\n"
+    append text [include circuits/esstilt.sp]
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Bit stream
+# ----------------------------------------------------------------------------
+# levels holds density and start time pairs. BS is low before the first start
+# and changes 1 ns after falling clock edges. Bit k of a density d in eighths
+# is the carry of a first-order accumulator, so the ones are evenly spread.
+proc bench::stream_source {levels first_rise period stop} {
+    set points [list 0 0]
+    set value 0
+    set accumulator 0
+    set pairs [lsort -real -index 1 -stride 2 $levels]
+    set time [expr {$first_rise + $period / 2}]
+    set next 0
+    set density 0
+    while {$time < $stop} {
+        while {$next < [llength $pairs] && [lindex $pairs [expr {$next + 1}]] <= $time + 1e-12} {
+            set density [lindex $pairs $next]
+            incr next 2
+        }
+        set accumulator [expr {$accumulator + $density}]
+        set bit [expr {$accumulator >= 8 ? 1 : 0}]
+        if {$bit} {
+            incr accumulator -8
+        }
+        if {$bit != $value} {
+            lappend points [format %.3fn [expr {$time * 1e9 + 1}]] [expr {$value ? "{vdd}" : 0}]
+            lappend points [format %.3fn [expr {$time * 1e9 + 2}]] [expr {$bit ? "{vdd}" : 0}]
+            set value $bit
+        }
+        set time [expr {$time + $period}]
+    }
+    set text "VBS BSS 0 pwl("
+    set column 0
+    foreach point $points {
+        if {$column == 8} {
+            append text "\n+ "
+            set column 0
+        }
+        append text "$point "
+        incr column
+    }
+    return "[string trimright $text])\n"
+}
+
+# Analog CLK, aligned with the logic's clock, from the first rising edge at or
+# after start on. An empty start holds CLK low.
+proc bench::clock_source {start first_rise period} {
+    if {$start eq ""} {
+        return "VCLK CLKS 0 0\n"
+    }
+    set cycles [expr {int(ceil(($start - $first_rise) / $period - 1e-9))}]
+    set delay [expr {$first_rise + max($cycles, 0) * $period}]
+    set width [expr {$period / 2 - 1e-9}]
+    return [format "VCLK CLKS 0 pulse(0 {vdd} %.3fn 1n 1n %.3fn %.3fn)\n" \
+        [expr {$delay * 1e9}] [expr {$width * 1e9}] [expr {$period * 1e9}]]
+}
+
+# RST_N rises at the first time and is pulsed low for 100 ns at each later one
+proc bench::reset_source {times} {
+    set release [lindex $times 0]
+    set text "VRST RSTS 0 pwl(0 0 [format %.3fn [expr {$release * 1e9}]] 0"
+    append text " [format %.3fn [expr {$release * 1e9 + 1}]] {vdd}"
+    foreach pulse [lrange $times 1 end] {
+        set start [expr {$pulse * 1e9}]
+        append text "\n+ [format %.3fn $start] {vdd} [format %.3fn [expr {$start + 1}]] 0"
+        append text " [format %.3fn [expr {$start + 100}]] 0 [format %.3fn [expr {$start + 101}]] {vdd}"
+    }
+    return "$text)\n"
+}
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+proc bench::run_ngspice {dir name deck} {
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set log [file join $dir $name.log]
+
+    # The settings of signoff's own decks. Without ng_nomodcheck and hsa the
+    # kit's parameter expansion takes minutes instead of seconds. xtrtol keeps
+    # the usual truncation-error tolerance of 7, which ngspice otherwise drops
+    # to 1 for the whole circuit as soon as a bridge is present.
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset xtrtol=7"
+    close $channel
+
+    # bash's time reports the user and system CPU of ngspice into the log
+    set command "cd '$dir' && TIMEFORMAT='ngspice cpu %U %S' && time ngspice -b '$path'"
+    if {[catch {exec bash -c $command >& $log} message]} {
+        error "bench: ngspice failed on $path, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{\merror\M} {timestep too small} {simulation interrupted}} {
+        if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
+            error "bench: ngspice reported '$line' in $log"
+        }
+    }
+    return $text
+}
+
+proc bench::cpu_seconds {log} {
+    if {![regexp -line {^ngspice cpu ([0-9.]+) ([0-9.]+)$} $log -> user system]} {
+        error "bench: no CPU time in the ngspice log"
+    }
+    return [expr {$user + $system}]
+}
+
+proc bench::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "bench: figure $name is '$value', not a number"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# flow.tcl  make targets of esstilt
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+proc run {args} {
+    puts "+ [join $args]"
+    exec {*}$args >@ stdout 2>@ stderr
+}
+
+proc require {tool} {
+    if {[auto_execok $tool] eq ""} {
+        error "flow: $tool is not installed"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+proc target_rtl {} {
+    require iverilog
+    file mkdir build/rtl
+    run iverilog -g2012 -Wall -o build/rtl/esstilt_cosim.vvp \
+        rtl/esstilt_logic.sv rtl/esstilt_cosim.sv
+    run iverilog -g2012 -Wall -o build/rtl/search_tb.vvp \
+        rtl/esstilt_logic.sv tests/logic/search_tb.sv
+}
+
+proc target_test {} {
+    require vvp
+    require ngspice
+    require signoff
+    set failed 0
+    foreach step {
+        {tclsh tests/measure_test.tcl}
+        {vvp -n build/rtl/search_tb.vvp}
+        {tclsh tests/noise_latch_test.tcl}
+    } {
+        if {[catch {run {*}$step} message]} {
+            puts "flow: [lindex $step end] failed: $message"
+            incr failed
+        }
+    }
+    if {$failed} {
+        error "flow: $failed test programs failed"
+    }
+}
+
+# The main job: the whole-circuit bench at typical, one run a density
+proc target_system {} {
+    require signoff
+    foreach density {1 4 7} {
+        run signoff sim signoff/esstilt.toml system --corner tt --at density=$density
+    }
+}
+
+# CPU of 20 switching clocks after DONE, projected to a full run
+proc target_slice {} {
+    require signoff
+    set ::env(ESSTILT_SLICE) 1
+    foreach corner {tt slow_cold} {
+        run signoff sim signoff/esstilt.toml system --corner $corner --at density=4
+    }
+    unset ::env(ESSTILT_SLICE)
+}
+
+# Analog nodesets of the noise bench, from a guided operating point
+proc target_nodeset {} {
+    require signoff
+    run tclsh scripts/noise_nodeset.tcl
+}
+
+proc target_signoff {} {
+    require signoff
+    run signoff run signoff/esstilt.toml
+}
+
+proc target_clean {} {
+    file delete -force build
+}
+
+if {$argc != 1 || [info procs target_[lindex $argv 0]] eq ""} {
+    puts stderr "usage: tclsh scripts/flow.tcl rtl|test|system|slice|nodeset|signoff|clean"
+    exit 2
+}
+if {[catch {target_[lindex $argv 0]} message]} {
+    puts stderr $message
+    exit 1
+}
