@@ -27,10 +27,12 @@ if {$density ni {1 4 7}} {
     error "system: density must be 1, 4 or 7 eighths, not $density"
 }
 
-# The 7/8 run first holds 1/8 for 40 us after DONE, then steps.
+# The 7/8 run takes 1/8 from 40 clocks before DONE, so that the FIR is full at
+# DONE, holds it for 12 us after DONE, when the output has settled within
+# 0.1% of full scale, and then steps.
 if {$density == 7} {
-    set step_time [expr {$done_time + 40e-6 + $period / 2}]
-    set levels [list 1 $clock_on 7 $step_time]
+    set step_time [expr {$done_time + 12e-6 + $period / 2}]
+    set levels [list 1 [expr {$done_time - 40 * $period}] 7 $step_time]
     set window_start [expr {$step_time - $period / 2 + $settle}]
 } else {
     set step_time ""
@@ -141,7 +143,7 @@ if {$density == 4} {
 }
 
 if {$density == 7} {
-    set before [measure::window_mean $times $vdiff [expr {$step_time - 16 * $period}] $step_time]
+    set before [measure::window_mean $times $vdiff [expr {$step_time - 8 * $period}] $step_time]
     set span [expr {int(round(($window_stop - $step_time) / $period)) - 1}]
     set settle_us [measure::settle_time $times $vdiff $step_time $before $mean $period $span 0.01]
     bench::figure settle_us [expr {$settle_us * 1e6}]

@@ -29,23 +29,37 @@ proc target_rtl {} {
         rtl/esstilt_logic.sv tests/logic/search_tb.sv
 }
 
+# Each program ends on a line 'N passed, N failed'; the sums close the run.
 proc target_test {} {
     require vvp
     require ngspice
     require signoff
+    set passed 0
     set failed 0
+    set broken 0
     foreach step {
         {tclsh tests/measure_test.tcl}
         {vvp -n build/rtl/search_tb.vvp}
         {tclsh tests/noise_latch_test.tcl}
     } {
-        if {[catch {run {*}$step} message]} {
-            puts "flow: [lindex $step end] failed: $message"
-            incr failed
+        puts "+ [join $step]"
+        set status [catch {exec {*}$step 2>@1} output]
+        puts $output
+        if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> good bad]} {
+            incr passed $good
+            incr failed $bad
+        } else {
+            puts "flow: [lindex $step end] gave no count of its cases"
+            incr broken
         }
+        if {$status && ![info exists bad]} {
+            incr broken
+        }
+        unset -nocomplain good bad
     }
-    if {$failed} {
-        error "flow: $failed test programs failed"
+    puts "$passed passed, [expr {$failed + $broken}] failed"
+    if {$failed || $broken} {
+        error "flow: tests failed"
     }
 }
 

@@ -1,0 +1,175 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  esstilt 32-tap FIR current-steering DAC
+.. ----------------------------------------------------------------------------
+
+esstilt datasheet
+=================
+
+1. Description
+--------------
+
+esstilt converts a 2 MHz single-bit sigma-delta stream into a differential
+voltage for the vertical-axis micromirror driver of a laser-scanning imaging
+chip. The stream fills a 32-tap FIR register with unit coefficients, and each
+tap bit steers one cascoded P/N generator pair of 2 uA. Two identical benches of
+32 pairs work in double return-to-zero (DRZ). Bench 1 delivers while CLK is high
+and bench 2 while CLK is low, with a non-overlap gap of about 2 ns between the
+phases, and the bench that does not deliver stays powered and sinks into VCM.
+A fully differential TIA with 6.25 kOhm res_high_po feedback resistors and a
+100 kHz feedback pole turns the steered current into 1.6 V peak-to-peak
+differential full scale. The gain is V_REF x R_F / R_REF x 64 / 5 with R_F and
+R_REF of one resistor unit, so it does not move with the resistor corner.
+
+At start-up a successive-approximation search trims the N-side bias so that
+the P and N currents of a pair are equal. The P chain alone sets the gain.
+
+The IP is built in SKY130 at 1.8 V and works from 1.71 V to 1.89 V and from
+0 C to 85 C.
+
+2. Pins
+-------
+
+The analog top level ``esstilt`` has the pins below. The logic (rtl/) is a
+separate SystemVerilog module between the bench's CLK, BS and RST_N and the
+circuit's TAP, TRIM, CAL and CMPCLK pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.71 V to 1.89 V, ground
+   * - VREF
+     - input
+     - 0.5 V reference, gate load only
+   * - CLK
+     - input
+     - 2 MHz, 50% duty
+   * - TAP1[31:0], TAP2[31:0]
+     - input
+     - tap bits of bench 1 and bench 2
+   * - TRIM[4:0], TRIMH
+     - input
+     - N-side trim code, 16 nominal, and the half-step unit
+   * - CAL
+     - input
+     - high during the search, with both phases parked and every generator
+       steered to A
+   * - CMPCLK
+     - input
+     - comparator clock, high to evaluate
+   * - OUTP, OUTN
+     - output
+     - differential output around VCM, +0.4 V and -0.4 V a side at full scale
+   * - CMP
+     - output
+     - comparator decision, high when OUTP is above OUTN
+
+A tap bit of 1 steers P current into A and N current out of B, and all taps
+at 1 give OUTP - OUTN = +0.8 V. The ideal level at stream density d is
+(2d - 1) x 0.8 V, and 1% of full scale is 16 mV.
+
+3. Operation
+------------
+
+3.1 Taps and phases
+~~~~~~~~~~~~~~~~~~~
+
+The FIR register shifts BS in on the rising edge of CLK. TAP1 is registered on
+the falling edge and TAP2 on the rising edge, so each bench receives new data
+at the start of its idle half and both halves of a period carry the same code
+with one clock of latency. A latch in each steer cell is transparent while its
+own phase is low, so the data of a bench never changes while it delivers.
+
+3.2 Start-up search
+~~~~~~~~~~~~~~~~~~~
+
+The table below gives the search, counted in clocks after RST_N rises. CAL is
+high throughout, so every generator of both benches is steered into A and the
+output is R_F times the net P minus N current, 4 mV for each 0.5% trim step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Step
+   * - 1 to 16
+     - settling slot at TRIM 16, so that an output left from operation decays
+   * - 17 to 96
+     - five trial slots, MSB first: the bit is set, CMPCLK pulses in the 16th
+       clock, and the bit is kept if CMP is high
+   * - 96
+     - TRIMH rises with the fifth decision and rounds the truncating search
+   * - 97 to 112
+     - verify slot at the final code
+   * - 112
+     - CAL falls, DONE rises and the phases start, break-before-make
+
+The search takes 112 clocks (56 us). The benches release RST_N 30 us after the
+supply ramp starts.
+
+4. Characteristics
+------------------
+
+The table below gives the figures of the named runs of
+``signoff run signoff/esstilt.toml``. Every figure is from transistor-level
+schematics with estimated wire loads. No block is drawn or extracted yet, and
+the real-number model is not built, so no model figure exists.
+
+CHARACTERISTICS_TABLE
+
+5. Blocks
+---------
+
+The table below lists the leaves with their main devices and their VDD
+current at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Function
+     - Main devices
+   * - bias
+     - V-I converter and cascoded mirrors
+     - pfet_01v8_lvt amplifier that drives the P master gate directly, P master
+       of 5 x 25 generator units (125 unit areas), R_REF of 17/2 units of R_F
+       (53.1 kOhm)
+   * - trim_dac
+     - 5-bit binary N-side trim and half-step unit
+     - series stacks of the P generator unit, steered between the N master and
+       a dump
+   * - vcm
+     - VDD/2 reference
+     - res_high_po divider of 10 kOhm Thevenin resistance, 10 pF MIM
+   * - gen_array
+     - 32 cascoded P/N generator pairs of 2 uA
+     - pfet_01v8 W=4 L=4 and nfet_01v8 W=4 L=8 generators, L=1 cascodes
+   * - steer
+     - three P and three N switches, tap latch, decode with CAL override
+     - pfet_01v8_lvt and nfet_01v8_lvt switches, 77 fF MIM on each drain
+   * - phase_gen
+     - non-overlapping phases and buffered CAL lines for 64 cells
+     - RC delay of res_high_po and MIM for a gap that spreads less than gate
+       delays over the corners
+   * - tia
+     - two-stage fully differential TIA with CMFB
+     - nfet_01v8_lvt input pair, folded cascode, class-A output stage, R_F
+       6.25 kOhm, C_F 255 pF and 20 pF Miller capacitor a side
+   * - comparator
+     - StrongARM latch with SR output latch
+     - nfet_01v8 input pair W=16 L=2
+
+6. Verification
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise figures are a stationary .noise estimate with full-scale
+taps held static, and they say so. A static bench sees one bench delivering all
+the time, which overstates generator flicker by about 3 dB against DRZ.
+The resistors' own noise contributions were not listed in these runs.
+
+Figures not yet met, and parts not yet built, stand in signoff/pending.
