@@ -8,32 +8,27 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # ----------------------------------------------------------------------------
 # Timeline
 # ----------------------------------------------------------------------------
-# Edge n after release falls at first_rise + (k + n - 1) x period. The first
-# decision is taken at edge 32 and DONE rises at edge 112. With the argument
+# The first decision is taken at rising edge 32 after release and DONE rises
+# at edge 112. With the argument
 # reset, the search runs a second time after the output has been driven to
 # negative full scale (BS held low, so every tap is 0) for 16 us, and the
 # analog clock runs from the first DONE on. At power-up it is held low, since
 # the phases stay parked throughout.
-set period     500e-9
-set first_rise 250e-9
-set release    30e-6
+set period     $bench::period
+set first_rise $bench::first_rise
+set release    $bench::release
 set mode       [expr {$argc ? [lindex $argv 0] : "power_up"}]
 if {$mode ni {power_up reset}} {
     error "calib: mode must be power_up or reset, not $mode"
 }
 
-proc edge {release n} {
-    global period first_rise
-    return [expr {$first_rise + (int(($release - $first_rise) / $period) + $n) * $period}]
-}
-
 set starts [list $release]
 if {$mode eq "reset"} {
-    lappend starts [expr {[edge $release 112] + 16e-6 + 0.1e-6}]
+    lappend starts [expr {[bench::edge $release 112] + 16e-6 + 0.1e-6}]
 }
 set search [lindex $starts end]
-set pre_stop   [edge $search 31]
-set post_stop  [edge $search 112]
+set pre_stop   [bench::edge $search 31]
+set post_stop  [bench::edge $search 112]
 set stop_time  [expr {$post_stop + 0.2e-6}]
 set span       2e-6
 
@@ -58,7 +53,7 @@ set deck [bench::header "esstilt calibration bench, $mode"]
 append deck "VBS BSS 0 0\n"
 append deck [bench::reset_source $starts]
 if {$mode eq "reset"} {
-    append deck [bench::clock_source [expr {[edge $release 112] - 2 * $period}] $first_rise $period]
+    append deck [bench::clock_source [expr {[bench::edge $release 112] - 2 * $period}] $first_rise $period]
 } else {
     append deck [bench::clock_source "" $first_rise $period]
 }
@@ -75,8 +70,8 @@ foreach {name terms} $sums {
     append deck "let $name = [join $terms { + }]\n"
 }
 append deck "let rdrop = v(xdut.a) - v(outn)\n"
-append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-append deck "wrdata $dir/record.txt ip1 in1 ip2 in2 rdrop v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)\n"
+append deck [bench::write_record $dir/record.txt \
+    {ip1 in1 ip2 in2 rdrop v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)}]
 append deck "quit\n.endc\n.end\n"
 
 bench::run_ngspice $dir calib $deck
@@ -114,18 +109,9 @@ proc imbalance {record times stop} {
 lassign [imbalance $record $times $pre_stop] pre pre_sum
 lassign [imbalance $record $times $post_stop] post post_sum
 
-set code 0.0
-foreach bit {0 1 2 3 4} {
-    if {[lindex [measure::column $record v(trim$bit)] end] > $vdd / 2} {
-        set code [expr {$code + (1 << $bit)}]
-    }
-}
-if {[lindex [measure::column $record v(trimh)] end] > $vdd / 2} {
-    set code [expr {$code + 0.5}]
-}
 
 bench::figure pre_pct $pre
 bench::figure post_pct $post
 bench::figure pre_sum_pct $pre_sum
 bench::figure post_sum_pct $post_sum
-bench::figure trim_code $code
+bench::figure trim_code [bench::trim_code $record $vdd]

@@ -37,8 +37,8 @@ foreach variant {fs mid} mid {0 1} {
     append deck "let op_iref = @r.xdut.xbias.xrref0.x0.rbody\[i\] * 1e6\n"
     append deck "echo \"op_vdiff = \$&op_vdiff\"\necho \"op_iref_ua = \$&op_iref\"\n"
     append deck "noise v(outp,outn) VREFS dec 25 1 100k\nsetplot noise1\n"
-    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    append deck "wrdata [file join $dir noise_$variant.txt] onoise_spectrum\nquit\n.endc\n.end\n"
+    append deck [bench::write_record [file join $dir noise_$variant.txt] onoise_spectrum]
+    append deck "quit\n.endc\n.end\n"
     set log [bench::run_ngspice $dir noise_$variant $deck]
 
     foreach name {op_vdiff op_iref_ua} {

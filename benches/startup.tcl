@@ -17,7 +17,7 @@ set vvp [bench::compile_logic $dir]
 
 set deck [bench::header "esstilt start-up bench"]
 append deck "VBS BSS 0 0\n"
-append deck [bench::clock_source "" 250e-9 500e-9]
+append deck [bench::clock_source "" $bench::first_rise $bench::period]
 append deck [bench::reset_source [list 40e-6]]
 append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
 append deck [bench::include benches/harness.sp]
@@ -27,8 +27,7 @@ append deck "tran 1n $stop_time 0 200n\n"
 append deck "let vdiff = v(outp) - v(outn)\n"
 append deck "let vcm = (v(outp) + v(outn)) / 2\n"
 append deck "let vrref = v(xdut.xbias.fb)\n"
-append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-append deck "wrdata $dir/record.txt vdiff vcm vrref\n"
+append deck [bench::write_record $dir/record.txt {vdiff vcm vrref}]
 append deck "quit\n.endc\n.end\n"
 
 bench::run_ngspice $dir startup $deck

@@ -12,10 +12,10 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # 16 clocks, so DONE rises at the 112th rising edge after release. The analog
 # clock and the stream start two clocks before DONE, and the FIR fills within
 # the 20 us that each density gets to settle.
-set period     500e-9
-set first_rise 250e-9
-set release    30e-6
-set done_time  [expr {$first_rise + (int(($release - $first_rise) / $period) + 112) * $period}]
+set period     $bench::period
+set first_rise $bench::first_rise
+set release    $bench::release
+set done_time  [bench::edge $release 112]
 set clock_on   [expr {$done_time - 2 * $period}]
 set settle     20e-6
 set window     128
@@ -87,18 +87,19 @@ foreach handle $margins {
 }
 append deck "let vdiff = v(outp) - v(outn)\n"
 append deck "let idd = -i(vdd)\n"
-append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-append deck "wrdata $dir/record.txt vdiff idd v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)"
+set vectors {vdiff idd v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)}
 for {set index 0} {$index < [llength $margins]} {incr index} {
-    append deck " margin$index"
+    lappend vectors margin$index
 }
-append deck "\nwrdata $dir/gates.txt"
+append deck [bench::write_record $dir/record.txt $vectors]
+set vectors {}
 foreach cell [list $far1 $far2] {
     foreach node {gpa gpb gna gnb} {
-        append deck " v($cell.$node)"
+        lappend vectors v($cell.$node)
     }
 }
-append deck " v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)\n"
+lappend vectors v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
+append deck "wrdata $dir/gates.txt [join $vectors]\n"
 append deck "quit\n.endc\n.end\n"
 
 set log [bench::run_ngspice $dir system $deck]
@@ -117,15 +118,7 @@ if {$done_seen eq "" || abs($done_seen - $done_time) > $period} {
     error "system: DONE rose at '$done_seen', expected near $done_time"
 }
 
-set code 0.0
-foreach bit {0 1 2 3 4} {
-    set level [lindex [measure::column $record v(trim$bit)] end]
-    set code [expr {$code + ($level > $vdd / 2 ? (1 << $bit) : 0)}]
-}
-if {[lindex [measure::column $record v(trimh)] end] > $vdd / 2} {
-    set code [expr {$code + 0.5}]
-}
-bench::figure trim_code $code
+bench::figure trim_code [bench::trim_code $record $vdd]
 bench::figure cpu_s $cpu
 
 if {$slice} {

@@ -47,3 +47,59 @@ gave the same figures.
 SET and RESET of the output SR latch could pulse together while the StrongARM
 outputs were still both falling. The inverters in front of the SR latch now
 switch at about 0.7 V, so only the winning side crosses.
+
+6. Whole-circuit transient took hours
+-------------------------------------
+
+The first system run needed about 100 ms a time point and about 290 time
+points a clock once the phases ran, which projected to hours a run. Three
+causes were found in turn. ngspice drops the truncation-error tolerance of
+the whole circuit from 7 to 1 as soon as an XSPICE bridge is present, and its
+default solver in a command bench was SPARSE. Every analog clock edge also
+cost the whole circuit about twenty time points while CAL held the phases
+parked. The command benches now set xtrtol to 7 and use KLU, the logic runs on
+a digital clock, and the analog CLK pin gets its edges only from two clocks
+before DONE. A time point now costs about 80 ms, and a switching clock about
+110 time points.
+
+7. Noise bench found the wrong latch state
+------------------------------------------
+
+The first noise bench held two copies of the circuit. Its operating point
+failed Newton from the default start, and gmin stepping dropped the latch
+nodesets on the way, so every delivering latch settled at 0 and the full-scale
+output read -0.8 V. The deck's own check caught it and printed no figure,
+which is the purpose of that check. Each copy now runs alone, and the analog
+nodes start from nodesets that scripts/noise_nodeset.tcl takes from an
+operating point of a copy whose tap latches are held transparent. Newton then
+converges at once to the intended state.
+
+8. Two copies of the circuit ran out of memory
+----------------------------------------------
+
+One run of the whole circuit holds about 2.3 GB in ngspice, and the two-copy
+noise deck about 4.5 GB. Beside seven system runs it was stopped by the
+kernel for lack of memory. The noise bench now runs the two variants one after
+the other, and CI runs at most nine simulations at a time.
+
+9. System runs stopped at the bench's time limit
+------------------------------------------------
+
+The first whole sign-off gave the system bench 30 minutes, and every run was
+stopped before it ended. The limit is now 60 minutes, and the 7/8 run holds
+1/8 for 12 us after DONE instead of 40 us, with the 1/8 stream started 40
+clocks before DONE so that the FIR is full when the phases start.
+
+10. Tap latches stuck at slow_cold (open)
+-----------------------------------------
+
+At slow_cold every system run read far from its level (+0.18 V at 1/8, +0.68 V
+at 1/2) and drew 1.06 mA instead of 0.55 mA. The switch gates of the far cell
+of bench 1 showed the same data in every period of the 1/2 stream. The steer
+latch writes LX high only through the PMOS of its input gate (W/L 0.42/0.15),
+against the NMOS of the L=1 keeper, and at ss and 0 C that PMOS does not win,
+so a latch that holds a 1 cannot take a 0 and the fight draws current in every
+stuck cell. tt and fast_hot were not affected. The fix is a weaker keeper
+(L=4) or a wider input gate, to be checked at slow_cold with the system bench.
+It was found in the last whole run of this work and is not applied yet, so the
+slow_cold system rows stand in signoff/pending.

@@ -5,6 +5,18 @@ package require Tcl 8.6
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # 2 MHz clock with rising edges at 250 ns + k x 500 ns, RST_N at 30 us
+    variable period     500e-9
+    variable first_rise 250e-9
+    variable release    30e-6
+}
+
+# Time of rising edge n after the release of RST_N at release
+proc bench::edge {release n} {
+    variable period
+    variable first_rise
+    return [expr {$first_rise + (int(($release - $first_rise) / $period) + $n) * $period}]
 }
 
 proc bench::env_number {name} {
@@ -163,6 +175,25 @@ proc bench::cpu_seconds {log} {
         error "bench: no CPU time in the ngspice log"
     }
     return [expr {$user + $system}]
+}
+
+# Control lines that write vectors against time, one column each, to path
+proc bench::write_record {path vectors} {
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata $path [join $vectors]\n"
+}
+
+# Final trim code with the half step, from the TRIM and TRIMH columns
+proc bench::trim_code {record vdd} {
+    set code 0.0
+    foreach bit {0 1 2 3 4} {
+        if {[lindex [measure::column $record v(trim$bit)] end] > $vdd / 2} {
+            set code [expr {$code + (1 << $bit)}]
+        }
+    }
+    if {[lindex [measure::column $record v(trimh)] end] > $vdd / 2} {
+        set code [expr {$code + 0.5}]
+    }
+    return $code
 }
 
 proc bench::figure {name value} {

@@ -71,14 +71,24 @@ proc target_system {} {
     }
 }
 
-# CPU of 20 switching clocks after DONE, projected to a full run
+# CPU of the search and 20 switching clocks after DONE, both corners at once.
+# signoff sim exits non-zero here, since a slice leaves the level rows without
+# a value, so the slice is judged by its own cpu_s figures.
 proc target_slice {} {
     require signoff
     set ::env(ESSTILT_SLICE) 1
-    foreach corner {tt slow_cold} {
-        run signoff sim signoff/esstilt.toml system --corner $corner --at density=4
-    }
+    set command {signoff sim signoff/esstilt.toml system --corner tt,slow_cold --at density=4 -j 2 --out build/signoff/slice}
+    puts "+ [join $command]"
+    catch {exec {*}$command 2>@1} output
     unset ::env(ESSTILT_SLICE)
+    puts $output
+    foreach corner {tt slow_cold} {
+        set pattern [string map [list CORNER $corner] {^system CORNER density=4\S*: .*cpu_s=([0-9.eE+-]+)}]
+        if {![regexp -line $pattern $output -> seconds]} {
+            error "flow: the slice at $corner printed no cpu_s"
+        }
+        puts "slice $corner: $seconds s of ngspice CPU for 86 us of search and 20 switching clocks"
+    }
 }
 
 # Analog nodesets of the noise bench, from a guided operating point

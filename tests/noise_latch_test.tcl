@@ -18,7 +18,7 @@ foreach item {circuits benches scripts signoff rtl tests} {
 
 runner::case noise_wrong_latches_print_no_figure {
     exec patch -d $copy -p1 -i [file join $root tests faults noise_half_latches.patch]
-    catch {exec sh -c "cd '$copy' && signoff sim signoff/esstilt.toml noise --corner tt 2>&1"} output]
+    catch {exec sh -c "cd '$copy' && signoff sim signoff/esstilt.toml noise --corner tt 2>&1"} output
     puts $output
     set log [file join $copy build signoff esstilt.sim.noise spec noise tt noise_fs.log]
     if {![file exists $log]} {
