@@ -119,7 +119,108 @@ The table below gives the figures of the named runs of
 schematics with estimated wire loads. No block is drawn or extracted yet, and
 the real-number model is not built, so no model figure exists.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Run
+   * - DC level error at 1/8, 1/2, 7/8 (% FS)
+     - at most 1
+     - 0.012, 0.012, 0.042
+     - 48.8, 42.3, 9.3 (unmet)
+     - 0.031, 0.006, 0.044
+     - system
+   * - Step 1/8 to 7/8 settling (us)
+     - at most 40
+     - 20
+     - 74 (unmet)
+     - 19
+     - system, density 7
+   * - Supply current at 1/2 (mA)
+     - at most 1.1
+     - 0.553
+     -  
+     -  
+     - system, density 4
+   * - Output noise 10 Hz to 50 kHz, full scale (uV rms)
+     - at most 150
+     - 54.1
+     - no value (unmet)
+     - 57.3
+     - noise, .noise estimate
+   * - Output noise, midscale (uV rms)
+     - reported
+     - 17.3
+     - no value
+     - 16.8
+     - noise, .noise estimate
+   * - P/N imbalance after the search (% of bench current)
+     - at most 3
+     - 0.012
+     - 0.255
+     - 0.253
+     - calib
+   * - P/N imbalance, worst of 20 mismatch samples (%)
+     - at most 3
+     - 0.854
+     -  
+     -  
+     - calib, samples
+   * - P/N imbalance at code 16 before the search (%)
+     - reported
+     - 0.248
+     - 1.99
+     - 3.63
+     - calib
+   * - Comparator offset, sigma of 30 samples (mV)
+     - at most 2
+     - 1.07
+     -  
+     -  
+     - comparator, samples
+   * - TIA differential margin, lower of zero and full scale (deg)
+     - at least 55
+     - 96.1
+     - 101.3
+     - 88.7
+     - tia_loop
+   * - CMFB margin, lower of zero and full scale (deg)
+     - at least 55
+     - 76.5
+     - 81.6
+     - 69.5
+     - tia_loop
+   * - V-I loop margin (deg)
+     - at least 55
+     - 65.4
+     - 62.1
+     - 70.2
+     - bias_loop
+   * - Start-up, from the start of a 10 us ramp (us)
+     - at most 20
+     - 13.7
+     - 14.6
+     - 13.0
+     - startup
+   * - Model against transistors (% FS)
+     - at most 0.5
+     - not built
+     - not built
+     - not built
+     -  
+
+The curves below are from the same run at tt: the 7/8 system run from the
+supply ramp through the search, the 1/8 level and the step, and the static
+noise densities of the noise bench.
+
+.. image:: step_tt.png
+
+.. image:: noise_tt.png
+
 
 5. Blocks
 ---------

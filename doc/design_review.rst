@@ -44,8 +44,9 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
      - high
      - One run a density, BS held during the search, TMAX of 20 ns on every
        .tran. No fault is aimed at a system row.
-     - ``make slice`` times 20 switching clocks at tt and slow_cold before the
-       full runs, and *system* prints cpu_s for each run.
+     - ``make slice``, which CI runs before the whole sign-off, times the
+       search and 20 switching clocks at tt and slow_cold, and *system* prints
+       cpu_s for each run.
    * - R4
      - The P and N stacks had 5 mV of headroom, so drains left saturation in
        the gaps.
@@ -81,7 +82,8 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
      - phase_gen drives 64 cells a phase, and the gap is measured at the
        switch gates of the farthest cell.
      - *system* prints gap_min_ns and gap_max_ns at the farthest cell of each
-       bench.
+       bench. tt (1.62 ns to 2.26 ns) and slow_cold (2.06 ns to 2.96 ns) hold
+       the window, fast_hot (1.25 ns to 1.78 ns) does not and is listed.
    * - R9
      - The settling reference was undefined.
      - low

@@ -32,10 +32,38 @@ circuits/esstilt.sp holds only their instances and estimated wire loads.
 
 ## 2. Results
 
-The table below gives the specification's limits and the figures of the runs
-named beside them. Every figure is from transistor-level schematics with
-estimated wire loads; nothing is extracted yet, and the model is not built.
-RESULTS_TABLE
+The table below gives the specification's limits and the figures of the
+benches named beside them, from one whole `signoff run signoff/esstilt.toml`
+on a clean clone (the run of CI). Every figure is from transistor-level
+schematics with estimated wire loads. Nothing is extracted yet and the
+real-number model is not built, so no figure comes from either. The last run
+ended SIGNOFF OPEN, and what is unmet stands in signoff/pending with its cause.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| DC level error at 1/8, 1/2, 7/8 (% FS) | at most 1 | 0.012, 0.012, 0.042 | 48.8, 42.3, 9.3 (unmet) | 0.031, 0.006, 0.044 | system |
+| Step 1/8 to 7/8 settling (us) | at most 40 | 20 | 74 (unmet) | 19 | system, density 7 |
+| Supply current at 1/2 (mA) | at most 1.1 | 0.553 | | | system, density 4 |
+| Output noise 10 Hz to 50 kHz, full scale (uV rms) | at most 150 | 54.1 | no value (unmet) | 57.3 | noise, .noise estimate |
+| Output noise, midscale (uV rms) | reported | 17.3 | no value | 16.8 | noise, .noise estimate |
+| P/N imbalance after the search (% of bench current) | at most 3 | 0.012 | 0.255 | 0.253 | calib |
+| P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.854 | | | calib, samples |
+| P/N imbalance at code 16 before the search (%) | reported | 0.248 | 1.99 | 3.63 | calib |
+| Comparator offset, sigma of 30 samples (mV) | at most 2 | 1.07 | | | comparator, samples |
+| TIA differential margin, lower of zero and full scale (deg) | at least 55 | 96.1 | 101.3 | 88.7 | tia_loop |
+| CMFB margin, lower of zero and full scale (deg) | at least 55 | 76.5 | 81.6 | 69.5 | tia_loop |
+| V-I loop margin (deg) | at least 55 | 65.4 | 62.1 | 70.2 | bias_loop |
+| Start-up, from the start of a 10 us ramp (us) | at most 20 | 13.7 | 14.6 | 13.0 | startup |
+| Model against transistors (% FS) | at most 0.5 | not built | not built | not built | |
+
+The slow_cold system rows fail because the steer latch keeper overpowers the
+latch's input gate at ss and 0 C (doc/failures.rst, entry 10). The noise bench
+refuses its slow_cold midscale operating point, so that row has no value
+there.
+
+CPU time of ngspice for each system run (the bench's cpu_s, nine runs side by
+side on 8 cores): 1,850 s to 2,120 s for densities 1/8 and 1/2, and 2,080 s to
+2,300 s for 7/8. The whole CI run took CI_TIME.
 
 ## 3. Use
 
@@ -47,10 +75,17 @@ sky130A kit under PDK_ROOT, ngspice 45, Icarus Verilog 13 and signoff on PATH):
 | Main job: whole-circuit system bench at tt, densities 1/8, 1/2 and 7/8 | `make system` |
 | Tests | `make test` |
 
-`make` builds the logic for the benches, `make slice` times 20 switching clocks
-at tt and slow_cold, and `make signoff` runs the whole sign-off. CI runs
-`bash .ci/run`, which installs the Debian packages it needs and runs all of
-these.
+`make` builds the logic for the benches, `make slice` times the search and 20
+switching clocks at tt and slow_cold, and `make signoff` runs the whole
+sign-off. CI runs `bash .ci/run`, which installs the Debian packages it needs
+and runs all of these.
+
+Three sets of files are generated and committed with their generators:
+benches/noise_nodeset_fs.sp and benches/noise_nodeset_mid.sp by
+`make nodeset` (scripts/noise_nodeset.tcl), the synthetic records of
+tests/cases by tests/cases/make_cases.tcl, and the plots doc/step_tt.png and
+doc/noise_tt.png by scripts/plots.tcl (gnuplot) from a whole sign-off's run
+folders.
 
 ## 4. Sign-off
 
