@@ -61,8 +61,10 @@ latch's input gate at ss and 0 C (doc/failures.rst, entry 10). The noise bench
 refuses its slow_cold midscale operating point, so that row has no value
 there.
 
-CPU time of ngspice for each system run (the bench's cpu_s, nine runs side by
-side on 8 cores): 1,850 s to 2,120 s for densities 1/8 and 1/2, and 2,080 s to
+`make slice`, which CI runs before the whole sign-off, took 232 s of ngspice
+CPU at tt and 235 s at slow_cold for the 86 us of supply ramp and search and 20
+switching clocks. CPU time of ngspice for each system run (the bench's cpu_s,
+nine runs side by side on 8 cores): 1,850 s to 2,120 s for densities 1/8 and 1/2, and 2,080 s to
 2,300 s for 7/8. The whole CI run took CI_TIME.
 
 ## 3. Use
