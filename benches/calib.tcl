@@ -83,9 +83,10 @@ set record [measure::read_table $dir/record.txt]
 set times  [measure::column $record time]
 set vdd    [bench::env_number SIGNOFF_VDD]
 
+# DONE rises once for each search, the last time near the end of the record
 set done_seen [measure::crossings $times [measure::column $record v(done)] [expr {$vdd / 2}] rise]
-if {[llength $done_seen] != 1 || abs([lindex $done_seen 0] - $post_stop) > $period} {
-    error "calib: DONE rose at '$done_seen', expected once near $post_stop"
+if {[llength $done_seen] != [llength $starts] || abs([lindex $done_seen end] - $post_stop) > $period} {
+    error "calib: DONE rose at '$done_seen', expected [llength $starts] times, the last near $post_stop"
 }
 
 # Imbalance of bench b in percent of its P current, from the device currents.

@@ -170,6 +170,12 @@ the real-number model is not built, so no model figure exists.
      -  
      -  
      - calib, samples
+   * - P/N imbalance after a reset at negative full scale (%)
+     - at most 3 (own row)
+     -  
+     - 0.253
+     -  
+     - calib_reset
    * - P/N imbalance at code 16 before the search (%)
      - reported
      - 0.248

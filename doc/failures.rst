@@ -103,3 +103,12 @@ stuck cell. tt and fast_hot were not affected. The fix is a weaker keeper
 (L=4) or a wider input gate, to be checked at slow_cold with the system bench.
 It was found in the last whole run of this work and is not applied yet, so the
 slow_cold system rows stand in signoff/pending.
+
+11. Reset bench refused its own second DONE
+-------------------------------------------
+
+The first whole sign-off with the reset case stopped calib_reset at slow_cold
+after a complete transient, because the bench's check wanted DONE to rise once,
+and a run that searches twice raises it twice. The check now wants one rise for
+each search, the last at the end of the record. Applied to the same record, the
+bench gives 0.253% after the reset, with the same code, 19.5, as at power-up.

@@ -48,6 +48,7 @@ ended SIGNOFF OPEN, and what is unmet stands in signoff/pending with its cause.
 | Output noise, midscale (uV rms) | reported | 17.3 | no value | 16.8 | noise, .noise estimate |
 | P/N imbalance after the search (% of bench current) | at most 3 | 0.012 | 0.255 | 0.253 | calib |
 | P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.854 | | | calib, samples |
+| P/N imbalance after a reset at negative full scale (%) | at most 3 (own row) | | 0.253 | | calib_reset |
 | P/N imbalance at code 16 before the search (%) | reported | 0.248 | 1.99 | 3.63 | calib |
 | Comparator offset, sigma of 30 samples (mV) | at most 2 | 1.07 | | | comparator, samples |
 | TIA differential margin, lower of zero and full scale (deg) | at least 55 | 96.1 | 101.3 | 88.7 | tia_loop |
@@ -65,7 +66,8 @@ there.
 CPU at tt and 235 s at slow_cold for the 86 us of supply ramp and search and 20
 switching clocks. CPU time of ngspice for each system run (the bench's cpu_s,
 nine runs side by side on 8 cores): 1,850 s to 2,120 s for densities 1/8 and 1/2, and 2,080 s to
-2,300 s for 7/8. The whole CI run took CI_TIME.
+2,300 s for 7/8. The whole CI run on a clean clone took 2,674 s (45 minutes), against an aim of
+30 minutes.
 
 ## 3. Use
 
