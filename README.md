@@ -36,8 +36,12 @@ The table below gives the specification's limits and the figures of the
 benches named beside them, from one whole `signoff run signoff/esstilt.toml`
 on a clean clone (the run of CI). Every figure is from transistor-level
 schematics with estimated wire loads. Nothing is extracted yet and the
-real-number model is not built, so no figure comes from either. The last run
-ended SIGNOFF OPEN, and what is unmet stands in signoff/pending with its cause.
+real-number model is not built, so no figure comes from either. That run ended
+SIGNOFF FAIL on one item alone: the calib_reset bench stopped on its own check,
+which wanted one DONE where a reset run has two (doc/failures.rst, entry 11).
+With the check mended, the same record gives 0.253%, which is the figure below;
+every other miss of the run stands in signoff/pending with its cause, and the
+whole run has not been repeated since that mend.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
