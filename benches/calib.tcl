@@ -9,11 +9,10 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # Timeline
 # ----------------------------------------------------------------------------
 # The first decision is taken at rising edge 32 after release and DONE rises
-# at edge 112. With the argument
-# reset, the search runs a second time after the output has been driven to
-# negative full scale (BS held low, so every tap is 0) for 16 us, and the
-# analog clock runs from the first DONE on. At power-up it is held low, since
-# the phases stay parked throughout.
+# at edge 112. With the argument reset, the search runs a second time after
+# the output has been driven to negative full scale (BS held low, so every tap
+# is 0) for 16 us, and the analog clock runs from the first DONE on. At
+# power-up it is held low, since the phases stay parked throughout.
 set period     $bench::period
 set first_rise $bench::first_rise
 set release    $bench::release
@@ -109,7 +108,6 @@ proc imbalance {record times stop} {
 
 lassign [imbalance $record $times $pre_stop] pre pre_sum
 lassign [imbalance $record $times $post_stop] post post_sum
-
 
 bench::figure pre_pct $pre
 bench::figure post_pct $post

@@ -99,7 +99,7 @@ foreach cell [list $far1 $far2] {
     }
 }
 lappend vectors v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
-append deck "wrdata $dir/gates.txt [join $vectors]\n"
+append deck [bench::write_record $dir/gates.txt $vectors]
 append deck "quit\n.endc\n.end\n"
 
 set log [bench::run_ngspice $dir system $deck]

@@ -21,7 +21,7 @@ which Icarus keeps in declaration order.
 
 A command bench that ran ngspice on $SIGNOFF_HEADER without signoff's own
 start-up settings spent 320 s expanding the kit's subcircuits and parameters
-before the first time point. ``bench::run_ngspice`` now writes a .spiceinit
+before the first time point (system deck at tt, schematic). ``bench::run_ngspice`` now writes a .spiceinit
 with ng_nomodcheck, norefvalue and ngbehavior=hsa into the run folder, which
 brings the expansion down to about 12 s.
 
@@ -37,7 +37,8 @@ top current is now under common-mode control.
 -------------------------------------------------
 
 At ngspice's default reltol the latch's regeneration was resolved coarsely
-enough to give a systematic offset of 1.39 mV. The comparator bench runs with
+enough to give a systematic offset of 1.39 mV (comparator bench at tt, no
+mismatch, schematic). The comparator bench runs with
 reltol=1e-6, vntol=1e-10 and abstol=1e-15, and a further tightening to 1e-7
 gave the same figures.
 
@@ -51,7 +52,8 @@ switch at about 0.7 V, so only the winning side crosses.
 6. Whole-circuit transient took hours
 -------------------------------------
 
-The first system run needed about 100 ms a time point and about 290 time
+In profiling runs of the system deck at tt (schematic), the first system run
+needed about 100 ms a time point and about 290 time
 points a clock once the phases ran, which projected to hours a run. Three
 causes were found in turn. ngspice drops the truncation-error tolerance of
 the whole circuit from 7 to 1 as soon as an XSPICE bridge is present, and its
@@ -93,7 +95,8 @@ clocks before DONE so that the FIR is full when the phases start.
 10. Tap latches stuck at slow_cold (open)
 -----------------------------------------
 
-At slow_cold every system run read far from its level (+0.18 V at 1/8, +0.68 V
+In the whole sign-off (system bench, schematic), at slow_cold every system
+run read far from its level (+0.18 V at 1/8, +0.68 V
 at 1/2) and drew 1.06 mA instead of 0.55 mA. The switch gates of the far cell
 of bench 1 showed the same data in every period of the 1/2 stream. The steer
 latch writes LX high only through the PMOS of its input gate (W/L 0.42/0.15),

@@ -45,17 +45,18 @@ proc target_test {} {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]
         puts $output
-        if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> good bad]} {
+        set counted [regexp -line {^(\d+) passed, (\d+) failed$} $output -> good bad]
+        if {$counted} {
             incr passed $good
             incr failed $bad
         } else {
             puts "flow: [lindex $step end] gave no count of its cases"
             incr broken
         }
-        if {$status && ![info exists bad]} {
+        if {$status && $counted && $bad == 0} {
+            puts "flow: [lindex $step end] exited abnormally after a clean count"
             incr broken
         }
-        unset -nocomplain good bad
     }
     puts "$passed passed, [expr {$failed + $broken}] failed"
     if {$failed || $broken} {
