@@ -4,7 +4,7 @@
 TCLSH ?= tclsh
 FLOW  := $(TCLSH) scripts/flow.tcl
 
-.PHONY: all rtl test system slice nodeset signoff clean
+.PHONY: all rtl test system slice nodeset layout signoff clean
 
 all: rtl
 
@@ -22,6 +22,9 @@ slice: rtl
 
 nodeset:
 	$(FLOW) nodeset
+
+layout:
+	$(FLOW) layout
 
 signoff: rtl
 	$(FLOW) signoff

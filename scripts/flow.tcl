@@ -98,6 +98,13 @@ proc target_nodeset {} {
     run tclsh scripts/noise_nodeset.tcl
 }
 
+# The generator array from the kit's device generators, into build/layout
+proc target_layout {} {
+    require magic
+    run magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+        layout/gen_array.tcl
+}
+
 proc target_signoff {} {
     require signoff
     run signoff run signoff/esstilt.toml
@@ -108,7 +115,7 @@ proc target_clean {} {
 }
 
 if {$argc != 1 || [info procs target_[lindex $argv 0]] eq ""} {
-    puts stderr "usage: tclsh scripts/flow.tcl rtl|test|system|slice|nodeset|signoff|clean"
+    puts stderr "usage: tclsh scripts/flow.tcl rtl|test|system|slice|nodeset|layout|signoff|clean"
     exit 2
 }
 if {[catch {target_[lindex $argv 0]} message]} {
