@@ -4,29 +4,29 @@
 TCLSH ?= tclsh
 FLOW  := $(TCLSH) scripts/flow.tcl
 
-.PHONY: all rtl test system slice nodeset layout signoff clean
+.PHONY: all rtl layout test system slice crossings signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl:
 	$(FLOW) rtl
 
-test: rtl
-	$(FLOW) test
-
-system: rtl
-	$(FLOW) system
-
-slice: rtl
-	$(FLOW) slice
-
-nodeset:
-	$(FLOW) nodeset
-
 layout:
 	$(FLOW) layout
 
-signoff: rtl
+test: rtl layout
+	$(FLOW) test
+
+system: rtl layout
+	$(FLOW) system
+
+slice: rtl layout
+	$(FLOW) slice
+
+crossings: rtl layout
+	$(FLOW) crossings
+
+signoff: rtl layout
 	$(FLOW) signoff
 
 clean:

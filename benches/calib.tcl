@@ -37,12 +37,16 @@ set span       2e-6
 set dir [bench::run_dir]
 set vvp [bench::compile_logic $dir]
 
+# Each generator's current is read on its three switches, which carry it all
+set switches [bench::switch_models]
 set sums {}
 foreach bench {1 2} {
-    foreach {side device kind} {p xpg pfet_01v8 n xng nfet_01v8} {
+    foreach {side names} {p {xspa xspb xspv} n {xsna xsnb xsnv}} {
         set terms {}
         for {set k 0} {$k < 32} {incr k} {
-            lappend terms "@m.xdut.xgen$bench.$device$k.msky130_fd_pr__$kind\[id\]"
+            foreach name $names {
+                lappend terms [bench::switch_current xs${bench}_$k $name $switches]
+            }
         }
         lappend sums "i$side$bench" $terms
     }
@@ -88,7 +92,7 @@ if {[llength $done_seen] != [llength $starts] || abs([lindex $done_seen end] - $
     error "calib: DONE rose at '$done_seen', expected [llength $starts] times, the last near $post_stop"
 }
 
-# Imbalance of bench b in percent of its P current, from the device currents.
+# Imbalance of bench b in percent of its P current, from the pair currents.
 # The summed figure is the net current into A through R_F, against the
 # 0.8 V that full-scale current gives across R_F, so it sees TIA offset too.
 proc imbalance {record times stop} {

@@ -2,10 +2,10 @@ esstilt static noise bench
 * ----------------------------------------------------------------------------
 * noise.sp  static output noise at full scale or at midscale
 * ----------------------------------------------------------------------------
-* benches/noise.tcl runs this circuit twice, with mid = 0 (every tap at 1) and
+* benches/noise.tcl runs this circuit with mid = 0 (every tap at 1) and
 * mid = 1 (odd taps at 0). CLK is held high, so bench 1 delivers and its
-* latches are opaque. A .nodeset gives each delivering latch its tap value,
-* and the latch node LX holds the inverted tap.
+* latches are opaque. Their state, and every other node, comes from nodesets
+* that the bench writes from a settling run at the same corner.
 .include ../circuits/esstilt.sp
 .option sparse
 
@@ -109,43 +109,4 @@ RLP    OUTP  VSS   100k
 CLN    OUTN  VSS   5p
 RLN    OUTN  VSS   100k
 
-* ----------------------------------------------------------------------------
-* Latch states
-* ----------------------------------------------------------------------------
-* comparator output latch, either state
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
-
-* delivering latches at their tap values
-.nodeset v(xdut.xs1_0.lx)=0 v(xdut.xs1_0.d)={vdd} v(xdut.xs1_0.dn)=0
-.nodeset v(xdut.xs1_1.lx)={vdd * mid} v(xdut.xs1_1.d)={vdd * (1 - mid)} v(xdut.xs1_1.dn)={vdd * mid}
-.nodeset v(xdut.xs1_2.lx)=0 v(xdut.xs1_2.d)={vdd} v(xdut.xs1_2.dn)=0
-.nodeset v(xdut.xs1_3.lx)={vdd * mid} v(xdut.xs1_3.d)={vdd * (1 - mid)} v(xdut.xs1_3.dn)={vdd * mid}
-.nodeset v(xdut.xs1_4.lx)=0 v(xdut.xs1_4.d)={vdd} v(xdut.xs1_4.dn)=0
-.nodeset v(xdut.xs1_5.lx)={vdd * mid} v(xdut.xs1_5.d)={vdd * (1 - mid)} v(xdut.xs1_5.dn)={vdd * mid}
-.nodeset v(xdut.xs1_6.lx)=0 v(xdut.xs1_6.d)={vdd} v(xdut.xs1_6.dn)=0
-.nodeset v(xdut.xs1_7.lx)={vdd * mid} v(xdut.xs1_7.d)={vdd * (1 - mid)} v(xdut.xs1_7.dn)={vdd * mid}
-.nodeset v(xdut.xs1_8.lx)=0 v(xdut.xs1_8.d)={vdd} v(xdut.xs1_8.dn)=0
-.nodeset v(xdut.xs1_9.lx)={vdd * mid} v(xdut.xs1_9.d)={vdd * (1 - mid)} v(xdut.xs1_9.dn)={vdd * mid}
-.nodeset v(xdut.xs1_10.lx)=0 v(xdut.xs1_10.d)={vdd} v(xdut.xs1_10.dn)=0
-.nodeset v(xdut.xs1_11.lx)={vdd * mid} v(xdut.xs1_11.d)={vdd * (1 - mid)} v(xdut.xs1_11.dn)={vdd * mid}
-.nodeset v(xdut.xs1_12.lx)=0 v(xdut.xs1_12.d)={vdd} v(xdut.xs1_12.dn)=0
-.nodeset v(xdut.xs1_13.lx)={vdd * mid} v(xdut.xs1_13.d)={vdd * (1 - mid)} v(xdut.xs1_13.dn)={vdd * mid}
-.nodeset v(xdut.xs1_14.lx)=0 v(xdut.xs1_14.d)={vdd} v(xdut.xs1_14.dn)=0
-.nodeset v(xdut.xs1_15.lx)={vdd * mid} v(xdut.xs1_15.d)={vdd * (1 - mid)} v(xdut.xs1_15.dn)={vdd * mid}
-.nodeset v(xdut.xs1_16.lx)=0 v(xdut.xs1_16.d)={vdd} v(xdut.xs1_16.dn)=0
-.nodeset v(xdut.xs1_17.lx)={vdd * mid} v(xdut.xs1_17.d)={vdd * (1 - mid)} v(xdut.xs1_17.dn)={vdd * mid}
-.nodeset v(xdut.xs1_18.lx)=0 v(xdut.xs1_18.d)={vdd} v(xdut.xs1_18.dn)=0
-.nodeset v(xdut.xs1_19.lx)={vdd * mid} v(xdut.xs1_19.d)={vdd * (1 - mid)} v(xdut.xs1_19.dn)={vdd * mid}
-.nodeset v(xdut.xs1_20.lx)=0 v(xdut.xs1_20.d)={vdd} v(xdut.xs1_20.dn)=0
-.nodeset v(xdut.xs1_21.lx)={vdd * mid} v(xdut.xs1_21.d)={vdd * (1 - mid)} v(xdut.xs1_21.dn)={vdd * mid}
-.nodeset v(xdut.xs1_22.lx)=0 v(xdut.xs1_22.d)={vdd} v(xdut.xs1_22.dn)=0
-.nodeset v(xdut.xs1_23.lx)={vdd * mid} v(xdut.xs1_23.d)={vdd * (1 - mid)} v(xdut.xs1_23.dn)={vdd * mid}
-.nodeset v(xdut.xs1_24.lx)=0 v(xdut.xs1_24.d)={vdd} v(xdut.xs1_24.dn)=0
-.nodeset v(xdut.xs1_25.lx)={vdd * mid} v(xdut.xs1_25.d)={vdd * (1 - mid)} v(xdut.xs1_25.dn)={vdd * mid}
-.nodeset v(xdut.xs1_26.lx)=0 v(xdut.xs1_26.d)={vdd} v(xdut.xs1_26.dn)=0
-.nodeset v(xdut.xs1_27.lx)={vdd * mid} v(xdut.xs1_27.d)={vdd * (1 - mid)} v(xdut.xs1_27.dn)={vdd * mid}
-.nodeset v(xdut.xs1_28.lx)=0 v(xdut.xs1_28.d)={vdd} v(xdut.xs1_28.dn)=0
-.nodeset v(xdut.xs1_29.lx)={vdd * mid} v(xdut.xs1_29.d)={vdd * (1 - mid)} v(xdut.xs1_29.dn)={vdd * mid}
-.nodeset v(xdut.xs1_30.lx)=0 v(xdut.xs1_30.d)={vdd} v(xdut.xs1_30.dn)=0
-.nodeset v(xdut.xs1_31.lx)={vdd * mid} v(xdut.xs1_31.d)={vdd * (1 - mid)} v(xdut.xs1_31.dn)={vdd * mid}
 .end

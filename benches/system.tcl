@@ -62,12 +62,15 @@ foreach cell [list $far1 $far2] {
     }
 }
 lappend saves v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
+# drain margins of the pairs at both ends of each phase line segment
 set margins {}
-foreach bench {1 2} {
-    foreach {device kind} {xpc31 pfet_01v8 xnc31 nfet_01v8 xpg31 pfet_01v8 xng31 nfet_01v8} {
-        set handle "@m.xdut.xgen$bench.$device.msky130_fd_pr__$kind"
-        lappend saves "${handle}\[vds\]" "${handle}\[vdsat\]"
-        lappend margins $handle
+foreach k {0 15 16 31} {
+    foreach {device model} [bench::pair_devices $k] {
+        foreach bench {1 2} {
+            set handle "@m.xdut.xgen$bench.$device.m$model"
+            lappend saves "${handle}\[vds\]" "${handle}\[vdsat\]"
+            lappend margins $handle
+        }
     }
 }
 
@@ -142,7 +145,7 @@ if {$density == 7} {
     bench::figure settle_us [expr {$settle_us * 1e6}]
 }
 
-# smallest drain margin over the density window, far pair of each bench
+# smallest drain margin over the density window
 set columns {}
 for {set index 0} {$index < [llength $margins]} {incr index} {
     lappend columns [measure::column $record margin$index]

@@ -66,6 +66,65 @@ proc bench::header {title} {
     return $text
 }
 
+# Model of each steering switch, from the steer subcircuit of the netlist in
+# use. Pair currents are read on these switches, because they stay schematic
+# where the generator array is extracted and its devices are renumbered.
+proc bench::switch_models {} {
+    set channel [open [env_path SIGNOFF_NETLIST] r]
+    set netlist [read $channel]
+    close $channel
+    if {![regexp -nocase {\n\.subckt\s+steer\s.*?\n\.ends} $netlist steer]} {
+        error "bench: no steer subcircuit in the netlist"
+    }
+    set models [dict create]
+    foreach name {xspa xspb xspv xsna xsnb xsnv} {
+        if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $steer -> model]} {
+            error "bench: switch $name not found in steer"
+        }
+        dict set models $name [string tolower $model]
+    }
+    return $models
+}
+
+# Generator and cascode devices of pair k of gen_array, found by their
+# terminals, since an extracted array numbers its devices in drawing order.
+# Returns instance and model pairs: P generator, P cascode, N cascode, N
+# generator.
+proc bench::pair_devices {k} {
+    set channel [open [env_path SIGNOFF_NETLIST] r]
+    set netlist [string tolower [read $channel]]
+    close $channel
+    if {![regexp {\n\.subckt\s+gen_array\s[^\n]*(?:\n\+[^\n]*)*((?:\n[^\n]*)*?)\n\.ends} $netlist -> body]} {
+        error "bench: no gen_array subcircuit in the netlist"
+    }
+    # continuation lines joined, so that each device is one line
+    set body [string map [list "\n+" " "] $body]
+    set found {}
+    foreach {gate pair} [list vbp [list sp$k vdd] vcp [list p$k sp$k] vcn [list n$k sn$k] vbn [list sn$k vss]] {
+        set match {}
+        foreach line [split $body \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] < 6 || ![string match x* [lindex $words 0]]} {
+                continue
+            }
+            lassign $words name drain gate_node source
+            if {$gate_node eq $gate && [lsort [list $drain $source]] eq [lsort $pair]} {
+                lappend match $name [lindex $words 5]
+            }
+        }
+        if {[llength $match] != 2} {
+            error "bench: [expr {[llength $match] / 2}] devices of pair $k with gate $gate in gen_array, expected one"
+        }
+        lappend found {*}$match
+    }
+    return $found
+}
+
+# Drain current vector of one switch of a steer instance
+proc bench::switch_current {instance name models} {
+    return "@m.xdut.$instance.$name.m[dict get $models $name]\[id\]"
+}
+
 # ----------------------------------------------------------------------------
 # Bit stream
 # ----------------------------------------------------------------------------
@@ -156,12 +215,21 @@ proc bench::run_ngspice {dir name deck} {
 
     # bash's time reports the user and system CPU of ngspice into the log
     set command "cd '$dir' && TIMEFORMAT='ngspice cpu %U %S' && time ngspice -b '$path'"
-    if {[catch {exec bash -c $command >& $log} message]} {
-        error "bench: ngspice failed on $path, see $log"
-    }
+    set failed [catch {exec bash -c $command >& $log} message options]
     set channel [open $log r]
     set text [read $channel]
     close $channel
+
+    # bash reports a child ended by SIGKILL as 'Killed', which on these
+    # machines is the kernel's out-of-memory killer
+    if {$failed} {
+        set code [lindex [dict get $options -errorcode] end]
+        set line "exit status $code"
+        if {[regexp -line {^.*\mKilled\M.*$} $text line] || $code == 137} {
+            error "bench: ngspice was killed on $path ([string trim $line]), most likely by the kernel for lack of memory; see $log"
+        }
+        error "bench: ngspice failed on $path, see $log"
+    }
     foreach pattern {{\merror\M} {timestep too small} {simulation interrupted}} {
         if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
             error "bench: ngspice reported '$line' in $log"

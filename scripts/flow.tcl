@@ -39,6 +39,7 @@ proc target_test {} {
     set broken 0
     foreach step {
         {tclsh tests/measure_test.tcl}
+        {tclsh tests/bench_test.tcl}
         {vvp -n build/rtl/search_tb.vvp}
         {tclsh tests/noise_latch_test.tcl}
     } {
@@ -92,17 +93,18 @@ proc target_slice {} {
     }
 }
 
-# Analog nodesets of the noise bench, from a guided operating point
-proc target_nodeset {} {
-    require signoff
-    run tclsh scripts/noise_nodeset.tcl
-}
-
 # The generator array from the kit's device generators, into build/layout
 proc target_layout {} {
     require magic
     run magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
         layout/gen_array.tcl
+}
+
+# Short benches at the corner crossings, system at two of them, and the
+# calibration's mismatch samples at the outer corners. Not part of CI.
+proc target_crossings {} {
+    require signoff
+    run tclsh scripts/crossings.tcl
 }
 
 proc target_signoff {} {
@@ -115,7 +117,7 @@ proc target_clean {} {
 }
 
 if {$argc != 1 || [info procs target_[lindex $argv 0]] eq ""} {
-    puts stderr "usage: tclsh scripts/flow.tcl rtl|test|system|slice|nodeset|layout|signoff|clean"
+    puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|signoff|clean"
     exit 2
 }
 if {[catch {target_[lindex $argv 0]} message]} {

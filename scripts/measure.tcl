@@ -2,7 +2,6 @@
 # measure.tcl  waveform measurements of the esstilt benches
 # ----------------------------------------------------------------------------
 package require Tcl 8.6
-package require math::statistics
 
 namespace eval measure {
     namespace export read_table column window_mean clock_means settle_time \
