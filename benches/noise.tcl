@@ -8,8 +8,9 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # Each variant is two runs of benches/noise.sp, one copy of the circuit in
 # memory at a time. The first settles the circuit from a supply ramp with
 # CLK low, so that the delivering latches take their taps while transparent,
-# and then raises CLK and writes every node as a nodeset. The second finds the
-# operating point from those nodesets at the same corner and runs .noise.
+# and then raises CLK and writes the analog nodes and the latches as
+# nodesets. The second finds the operating point from those nodesets at the
+# same corner and runs .noise.
 #
 # A latch at the wrong level or at mid-rail gives a quiet but wrong circuit,
 # so no figure is printed unless the operating point is the intended one:
@@ -73,15 +74,16 @@ proc settle_deck {body title mid dir variant} {
     return $deck
 }
 
-# Every node at the end of the settling run becomes a nodeset, apart from
-# the nodes that sources fix.
+# The analog nodes and the delivering latches at the end of the settling run
+# become nodesets. Nodesets on every gate of the decode and phase logic as
+# well stopped Newton at slow_cold, and gmin stepping then lost the latches.
 proc write_nodesets {record path} {
     set written 0
     set channel [open $path w]
     puts $channel "* nodesets from the settling run, made by benches/noise.tcl"
+    set analog {^(outp|outn|xdut\.(a|b|vcm|vbp|vcp|vbn|vcn|ibtia|cmloop)|xdut\.(xtia|xbias)\..*|xdut\.xs1_[0-9]+\.(lx|d|dn)|xdut\.xcmp\.(q|qb))$}
     foreach name [lsort [dict keys $record]] {
-        if {$name eq "time" || [string match *#* $name] || [string match *(* $name]
-            || $name in {vdd vss hi odd vrefs clks 0}} {
+        if {![regexp $analog $name]} {
             continue
         }
         puts $channel [format ".nodeset v(%s)=%.6g" $name [lindex [dict get $record $name] end]]
@@ -100,7 +102,7 @@ foreach variant {fs mid} mid {0 1} {
         [settle_deck $body "esstilt noise bench settling, $variant" $mid $dir $variant]]
     set count [write_nodesets [measure::read_table [file join $dir settle_$variant.txt]] \
         [file join $dir nodeset_$variant.sp]]
-    if {$count < 1000} {
+    if {$count < 150} {
         error "noise: only $count nodes in the $variant settling record"
     }
 

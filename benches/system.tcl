@@ -57,11 +57,10 @@ set far1 "xdut.xs1_31"
 set far2 "xdut.xs2_31"
 set saves [list v(outp) v(outn) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)]
 foreach cell [list $far1 $far2] {
-    foreach node {gpa gpb gna gnb} {
+    foreach node {gpa gpb gna gnb gpv gnv} {
         lappend saves v($cell.$node)
     }
 }
-lappend saves v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
 # drain margins of the pairs at both ends of each phase line segment
 set margins {}
 foreach k {0 15 16 31} {
@@ -80,7 +79,10 @@ append deck [bench::stream_source $levels $first_rise $period $stop_time]
 append deck [bench::reset_source [list $release]]
 append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
 append deck [bench::include benches/harness.sp]
-append deck ".option noinit klu\n.control\nset num_threads=1\n"
+# Device bypass skips the loads of devices whose voltages have not moved. It
+# cut the 20-clock slice by about a quarter at tt and fast_hot, with the level
+# of the last ten clocks within 0.1 mV.
+append deck ".option noinit klu bypass=1\n.control\nset num_threads=1\n"
 append deck "save [join $saves]\n"
 append deck "tran 1n $stop_time 0 $tmax\n"
 set index 0
@@ -97,11 +99,10 @@ for {set index 0} {$index < [llength $margins]} {incr index} {
 append deck [bench::write_record $dir/record.txt $vectors]
 set vectors {}
 foreach cell [list $far1 $far2] {
-    foreach node {gpa gpb gna gnb} {
+    foreach node {gpa gpb gna gnb gpv gnv} {
         lappend vectors v($cell.$node)
     }
 }
-lappend vectors v(xdut.ph1bf) v(xdut.ph1f) v(xdut.ph2bf) v(xdut.ph2f)
 append deck [bench::write_record $dir/gates.txt $vectors]
 append deck "quit\n.endc\n.end\n"
 
@@ -158,7 +159,7 @@ set gates [measure::read_table $dir/gates.txt]
 set gtimes [measure::column $gates time]
 set half [expr {$vdd / 2}]
 set all_gaps {}
-foreach cell [list $far1 $far2] other [list 2 1] {
+foreach cell [list $far1 $far2] {
     set data {}
     foreach node {gpa gpb} {
         lappend data [list $gtimes [measure::column $gates v($cell.$node)] $half fall]
@@ -167,8 +168,8 @@ foreach cell [list $far1 $far2] other [list 2 1] {
         lappend data [list $gtimes [measure::column $gates v($cell.$node)] $half rise]
     }
     set idle [list \
-        [list $gtimes [measure::column $gates v(xdut.ph${other}bf)] $half fall] \
-        [list $gtimes [measure::column $gates v(xdut.ph${other}f)] $half rise]]
+        [list $gtimes [measure::column $gates v($cell.gpv)] $half fall] \
+        [list $gtimes [measure::column $gates v($cell.gnv)] $half rise]]
     lappend all_gaps {*}[measure::gaps $data $idle $done_time [expr {$period / 4}]]
     lappend all_gaps {*}[measure::gaps $idle $data $done_time [expr {$period / 4}]]
 }
