@@ -58,22 +58,45 @@ XRREF9         rref8        VSS      VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 * ----------------------------------------------------------------------------
 * N master
 * ----------------------------------------------------------------------------
-* N copy, 23 of the 25 master fingers for 92 %
-XNC0           copy1        VBP      VDD          VDD  sky130_fd_pr__pfet_01v8     w=92    l=4    ad=26.68  as=26.68  pd=197.34  ps=197.34  nf=23
-XNC1           copy2        VBP      copy1        VDD  sky130_fd_pr__pfet_01v8     w=92    l=4    ad=26.68  as=26.68  pd=197.34  ps=197.34  nf=23
-XNC2           copy3        VBP      copy2        VDD  sky130_fd_pr__pfet_01v8     w=92    l=4    ad=26.68  as=26.68  pd=197.34  ps=197.34  nf=23
-XNC3           copy4        VBP      copy3        VDD  sky130_fd_pr__pfet_01v8     w=92    l=4    ad=26.68  as=26.68  pd=197.34  ps=197.34  nf=23
-XNC4           copydrain    VBP      copy4        VDD  sky130_fd_pr__pfet_01v8     w=92    l=4    ad=26.68  as=26.68  pd=197.34  ps=197.34  nf=23
-XNCC           VBN          VCP      copydrain    VDD  sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=42.9    ps=42.9    nf=5
+* N copy, 46 fingers a level for 184 % of the P master
+XNC0           copy1        VBP      VDD          VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
+XNC1           copy2        VBP      copy1        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
+XNC2           copy3        VBP      copy2        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
+XNC3           copy4        VBP      copy3        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
+XNC4           copydrain    VBP      copy4        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
+XNCC           VBN          VCP      copydrain    VDD  sky130_fd_pr__pfet_01v8     w=40    l=1    ad=11.6   as=11.6   pd=85.8    ps=85.8    nf=10
 
-* 4 rows of the N generator unit in series, 83 units
-* The bottom row is one unit short, which sets N equal to P at code 16 at
-* typical. The N stack carries 7 % to 13 % less than its unit over the corners.
-XNMC           VBN          VCN      masterndrain VSS  sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=42.9    ps=42.9    nf=5
-XNM0           masterndrain VBN      mastern1     VSS  sky130_fd_pr__nfet_01v8     w=84    l=8    ad=24.36  as=24.36  pd=180.18  ps=180.18  nf=21
-XNM1           mastern1     VBN      mastern2     VSS  sky130_fd_pr__nfet_01v8     w=84    l=8    ad=24.36  as=24.36  pd=180.18  ps=180.18  nf=21
-XNM2           mastern2     VBN      mastern3     VSS  sky130_fd_pr__nfet_01v8     w=84    l=8    ad=24.36  as=24.36  pd=180.18  ps=180.18  nf=21
-XNM3           mastern3     VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=80    l=8    ad=23.2   as=23.2   pd=171.6   ps=171.6   nf=20
+* 23 long N devices in one level, 18.8 uA at code 16
+* The kit scales its ss and ff threshold shift by the total width of an
+* instance, so every finger is its own W=4 instance like the generator unit.
+* The unit gains 3.8 % on a series stack of units from slow_cold to fast_hot,
+* mostly with temperature. One level at L=19.9 stays in the unit's model bin
+* (8 um to 20.2 um) and follows it within 0.3 %. L sets N equal to P at
+* code 16.
+XNMC           VBN          VCN      masterndrain VSS  sky130_fd_pr__nfet_01v8     w=40    l=1    ad=11.6   as=11.6   pd=85.8    ps=85.8    nf=10
+XNM0           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM1           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM2           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM3           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM4           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM5           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM6           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM7           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM8           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM9           masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM10          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM11          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM12          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM13          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM14          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM15          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM16          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM17          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM18          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM19          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM20          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM21          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
+XNM22          masterndrain VBN      VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=19.9 ad=1.16   as=1.16   pd=8.58    ps=8.58
 
 * ----------------------------------------------------------------------------
 * Cascode bias

@@ -42,7 +42,7 @@ XINVPBbit4     bit4buf     bit4bar  VDD         VDD  sky130_fd_pr__pfet_01v8    
 * Each source stays on and is steered to VBN or dumped to VSS, so a code
 * change leaves the long stacks at their operating point.
 
-* 0.25 % of the P master, 80 in series by 1
+* 0.25 % of the N master, 40 in series by 1
 XSRChalf_0     halfstack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRChalf_1     halfstack2  VBP      halfstack1  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRChalf_2     halfstack3  VBP      halfstack2  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -82,51 +82,11 @@ XSRChalf_35    halfstack36 VBP      halfstack35 VDD  sky130_fd_pr__pfet_01v8    
 XSRChalf_36    halfstack37 VBP      halfstack36 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRChalf_37    halfstack38 VBP      halfstack37 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRChalf_38    halfstack39 VBP      halfstack38 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_39    halfstack40 VBP      halfstack39 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_40    halfstack41 VBP      halfstack40 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_41    halfstack42 VBP      halfstack41 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_42    halfstack43 VBP      halfstack42 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_43    halfstack44 VBP      halfstack43 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_44    halfstack45 VBP      halfstack44 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_45    halfstack46 VBP      halfstack45 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_46    halfstack47 VBP      halfstack46 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_47    halfstack48 VBP      halfstack47 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_48    halfstack49 VBP      halfstack48 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_49    halfstack50 VBP      halfstack49 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_50    halfstack51 VBP      halfstack50 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_51    halfstack52 VBP      halfstack51 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_52    halfstack53 VBP      halfstack52 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_53    halfstack54 VBP      halfstack53 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_54    halfstack55 VBP      halfstack54 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_55    halfstack56 VBP      halfstack55 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_56    halfstack57 VBP      halfstack56 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_57    halfstack58 VBP      halfstack57 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_58    halfstack59 VBP      halfstack58 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_59    halfstack60 VBP      halfstack59 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_60    halfstack61 VBP      halfstack60 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_61    halfstack62 VBP      halfstack61 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_62    halfstack63 VBP      halfstack62 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_63    halfstack64 VBP      halfstack63 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_64    halfstack65 VBP      halfstack64 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_65    halfstack66 VBP      halfstack65 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_66    halfstack67 VBP      halfstack66 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_67    halfstack68 VBP      halfstack67 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_68    halfstack69 VBP      halfstack68 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_69    halfstack70 VBP      halfstack69 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_70    halfstack71 VBP      halfstack70 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_71    halfstack72 VBP      halfstack71 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_72    halfstack73 VBP      halfstack72 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_73    halfstack74 VBP      halfstack73 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_74    halfstack75 VBP      halfstack74 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_75    halfstack76 VBP      halfstack75 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_76    halfstack77 VBP      halfstack76 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_77    halfstack78 VBP      halfstack77 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_78    halfstack79 VBP      halfstack78 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRChalf_79    halfdrain   VBP      halfstack79 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XSRChalf_39    halfdrain   VBP      halfstack39 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XONhalf        VBN         halfbar  halfdrain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPhalf      VSS         halfbuf  halfdrain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
-* 0.5 % of the P master, 40 in series by 1
+* 0.5 % of the N master, 20 in series by 1
 XSRCbit0_0     bit0stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit0_1     bit0stack2  VBP      bit0stack1  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit0_2     bit0stack3  VBP      bit0stack2  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -146,31 +106,11 @@ XSRCbit0_15    bit0stack16 VBP      bit0stack15 VDD  sky130_fd_pr__pfet_01v8    
 XSRCbit0_16    bit0stack17 VBP      bit0stack16 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit0_17    bit0stack18 VBP      bit0stack17 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit0_18    bit0stack19 VBP      bit0stack18 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_19    bit0stack20 VBP      bit0stack19 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_20    bit0stack21 VBP      bit0stack20 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_21    bit0stack22 VBP      bit0stack21 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_22    bit0stack23 VBP      bit0stack22 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_23    bit0stack24 VBP      bit0stack23 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_24    bit0stack25 VBP      bit0stack24 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_25    bit0stack26 VBP      bit0stack25 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_26    bit0stack27 VBP      bit0stack26 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_27    bit0stack28 VBP      bit0stack27 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_28    bit0stack29 VBP      bit0stack28 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_29    bit0stack30 VBP      bit0stack29 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_30    bit0stack31 VBP      bit0stack30 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_31    bit0stack32 VBP      bit0stack31 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_32    bit0stack33 VBP      bit0stack32 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_33    bit0stack34 VBP      bit0stack33 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_34    bit0stack35 VBP      bit0stack34 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_35    bit0stack36 VBP      bit0stack35 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_36    bit0stack37 VBP      bit0stack36 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_37    bit0stack38 VBP      bit0stack37 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_38    bit0stack39 VBP      bit0stack38 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit0_39    bit0drain   VBP      bit0stack39 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XSRCbit0_19    bit0drain   VBP      bit0stack19 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XONbit0        VBN         bit0bar  bit0drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPbit0      VSS         bit0buf  bit0drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
-* 1 % of the P master, 20 in series by 1
+* 1 % of the N master, 10 in series by 1
 XSRCbit1_0     bit1stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit1_1     bit1stack2  VBP      bit1stack1  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit1_2     bit1stack3  VBP      bit1stack2  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -180,50 +120,35 @@ XSRCbit1_5     bit1stack6  VBP      bit1stack5  VDD  sky130_fd_pr__pfet_01v8    
 XSRCbit1_6     bit1stack7  VBP      bit1stack6  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit1_7     bit1stack8  VBP      bit1stack7  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit1_8     bit1stack9  VBP      bit1stack8  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_9     bit1stack10 VBP      bit1stack9  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_10    bit1stack11 VBP      bit1stack10 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_11    bit1stack12 VBP      bit1stack11 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_12    bit1stack13 VBP      bit1stack12 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_13    bit1stack14 VBP      bit1stack13 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_14    bit1stack15 VBP      bit1stack14 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_15    bit1stack16 VBP      bit1stack15 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_16    bit1stack17 VBP      bit1stack16 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_17    bit1stack18 VBP      bit1stack17 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_18    bit1stack19 VBP      bit1stack18 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit1_19    bit1drain   VBP      bit1stack19 VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XSRCbit1_9     bit1drain   VBP      bit1stack9  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XONbit1        VBN         bit1bar  bit1drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPbit1      VSS         bit1buf  bit1drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
-* 2 % of the P master, 10 in series by 1
+* 2 % of the N master, 5 in series by 1
 XSRCbit2_0     bit2stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit2_1     bit2stack2  VBP      bit2stack1  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit2_2     bit2stack3  VBP      bit2stack2  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XSRCbit2_3     bit2stack4  VBP      bit2stack3  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_4     bit2stack5  VBP      bit2stack4  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_5     bit2stack6  VBP      bit2stack5  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_6     bit2stack7  VBP      bit2stack6  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_7     bit2stack8  VBP      bit2stack7  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_8     bit2stack9  VBP      bit2stack8  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit2_9     bit2drain   VBP      bit2stack9  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+XSRCbit2_4     bit2drain   VBP      bit2stack4  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 XONbit2        VBN         bit2bar  bit2drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPbit2      VSS         bit2buf  bit2drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
-* 4 % of the P master, 5 in series by 1
-XSRCbit3_0     bit3stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit3_1     bit3stack2  VBP      bit3stack1  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit3_2     bit3stack3  VBP      bit3stack2  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit3_3     bit3stack4  VBP      bit3stack3  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-XSRCbit3_4     bit3drain   VBP      bit3stack4  VDD  sky130_fd_pr__pfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+* 4 % of the N master, 5 in series by 2
+* two and four fingers a level, so that each bins as the W=4 unit
+XSRCbit3_0     bit3stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
+XSRCbit3_1     bit3stack2  VBP      bit3stack1  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
+XSRCbit3_2     bit3stack3  VBP      bit3stack2  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
+XSRCbit3_3     bit3stack4  VBP      bit3stack3  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
+XSRCbit3_4     bit3drain   VBP      bit3stack4  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
 XONbit3        VBN         bit3bar  bit3drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPbit3      VSS         bit3buf  bit3drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
-* 8 % of the P master, 5 in series by 2
-* two fingers a level, so that each bins as the W=4 unit
-XSRCbit4_0     bit4stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
-XSRCbit4_1     bit4stack2  VBP      bit4stack1  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
-XSRCbit4_2     bit4stack3  VBP      bit4stack2  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
-XSRCbit4_3     bit4stack4  VBP      bit4stack3  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
-XSRCbit4_4     bit4drain   VBP      bit4stack4  VDD  sky130_fd_pr__pfet_01v8     w=8     l=4    ad=2.32   as=2.32   pd=17.16   ps=17.16   nf=2
+* 8 % of the N master, 5 in series by 4
+XSRCbit4_0     bit4stack1  VBP      VDD         VDD  sky130_fd_pr__pfet_01v8     w=16    l=4    ad=4.64   as=4.64   pd=34.32   ps=34.32   nf=4
+XSRCbit4_1     bit4stack2  VBP      bit4stack1  VDD  sky130_fd_pr__pfet_01v8     w=16    l=4    ad=4.64   as=4.64   pd=34.32   ps=34.32   nf=4
+XSRCbit4_2     bit4stack3  VBP      bit4stack2  VDD  sky130_fd_pr__pfet_01v8     w=16    l=4    ad=4.64   as=4.64   pd=34.32   ps=34.32   nf=4
+XSRCbit4_3     bit4stack4  VBP      bit4stack3  VDD  sky130_fd_pr__pfet_01v8     w=16    l=4    ad=4.64   as=4.64   pd=34.32   ps=34.32   nf=4
+XSRCbit4_4     bit4drain   VBP      bit4stack4  VDD  sky130_fd_pr__pfet_01v8     w=16    l=4    ad=4.64   as=4.64   pd=34.32   ps=34.32   nf=4
 XONbit4        VBN         bit4bar  bit4drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 XDUMPbit4      VSS         bit4buf  bit4drain   VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 
