@@ -22,14 +22,15 @@ XPCA2  CALI           CALB           VDD           VDD  sky130_fd_pr__pfet_01v8 
 * Each gap is set mostly by an RC of res_high_po and MIM, which spreads about
 * 1.55:1 over the corners where gate delays spread nearly 2:1. The sense
 * inverter taps the driven line itself, so the gap also covers the driver.
-* 17.5 um of 0p35 (about 18 kOhm) into 7 x 7 um of MIM (about 100 fF) gives
-* 2.1 ns at tt. The threshold inverters have L=0.5 to hold the mismatch
-* sigma of the gap near 25 ps.
+* 18 um of 0p35 (about 18 kOhm) into 7 x 7 um of MIM (about 100 fF) gives
+* 1.6 ns at fast_hot, 2.1 ns at tt and 2.8 ns at slow_cold between the data
+* and VCM switch gates of the farthest cell. The threshold inverters have
+* L=0.5 to hold the mismatch sigma of the gap near 25 ps.
 
 * PH1 delayed and inverted
 XNS1   PH1_SENSE      PH1            VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPS1   PH1_SENSE      PH1            VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XR1    PH1_SENSE      PH1_RAMP       VSS                sky130_fd_pr__res_high_po_0p35 l=17.5
+XR1    PH1_SENSE      PH1_RAMP       VSS                sky130_fd_pr__res_high_po_0p35 l=18
 XC1    PH1_RAMP       VSS                               sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XNT1   PH1_SHARP      PH1_RAMP       VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPT1   PH1_SHARP      PH1_RAMP       VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -39,7 +40,7 @@ XPD1   PH1_DELAYED_B  PH1_SHARP      VDD           VDD  sky130_fd_pr__pfet_01v8 
 * PH2 delayed and inverted
 XNS2   PH2_SENSE      PH2            VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPS2   PH2_SENSE      PH2            VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XR2    PH2_SENSE      PH2_RAMP       VSS                sky130_fd_pr__res_high_po_0p35 l=17.5
+XR2    PH2_SENSE      PH2_RAMP       VSS                sky130_fd_pr__res_high_po_0p35 l=18
 XC2    PH2_RAMP       VSS                               sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XNT2   PH2_SHARP      PH2_RAMP       VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPT2   PH2_SHARP      PH2_RAMP       VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -49,7 +50,7 @@ XPD2   PH2_DELAYED_B  PH2_SHARP      VDD           VDD  sky130_fd_pr__pfet_01v8 
 * CALD delayed
 XNS3   CALD_SENSE     CALD           VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPS3   CALD_SENSE     CALD           VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XR3    CALD_SENSE     CALD_RAMP      VSS                sky130_fd_pr__res_high_po_0p35 l=17.5
+XR3    CALD_SENSE     CALD_RAMP      VSS                sky130_fd_pr__res_high_po_0p35 l=18
 XC3    CALD_RAMP      VSS                               sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XNT3   CALD_DELAYED   CALD_RAMP      VSS           VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XPT3   CALD_DELAYED   CALD_RAMP      VDD           VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58

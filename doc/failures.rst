@@ -92,8 +92,8 @@ stopped before it ended. The limit is now 60 minutes, and the 7/8 run holds
 1/8 for 12 us after DONE instead of 40 us, with the 1/8 stream started 40
 clocks before DONE so that the FIR is full when the phases start.
 
-10. Tap latches stuck at slow_cold (open)
------------------------------------------
+10. Tap latches stuck at slow_cold
+----------------------------------
 
 In the whole sign-off (system bench, schematic), at slow_cold every system
 run read far from its level (+0.18 V at 1/8, +0.68 V
@@ -102,10 +102,9 @@ of bench 1 showed the same data in every period of the 1/2 stream. The steer
 latch writes LX high only through the PMOS of its input gate (W/L 0.42/0.15),
 against the NMOS of the L=1 keeper, and at ss and 0 C that PMOS does not win,
 so a latch that holds a 1 cannot take a 0 and the fight draws current in every
-stuck cell. tt and fast_hot were not affected. The fix is a weaker keeper
-(L=4) or a wider input gate, to be checked at slow_cold with the system bench.
-It was found in the last whole run of this work and is not applied yet, so the
-slow_cold system rows stand in signoff/pending.
+stuck cell. tt and fast_hot were not affected. A weaker keeper or a wider
+input gate would only have moved the ratio, so the latch was redesigned as
+described in entry 12.
 
 11. Reset bench refused its own second DONE
 -------------------------------------------
@@ -115,3 +114,22 @@ after a complete transient, because the bench's check wanted DONE to rise once,
 and a run that searches twice raises it twice. The check now wants one rise for
 each search, the last at the end of the record. Applied to the same record, the
 bench gives 0.253% after the reset, with the same code, 19.5, as at power-up.
+
+12. Tap latch write rested on a size ratio
+------------------------------------------
+
+The stuck latches of entry 10 came from a keeper that was on at all times, so
+every write had to overpower it, and whether the input gate wins depends on
+the ratio of two devices that move apart with process, supply and
+temperature. The keeper is now a transmission gate from DN back to LX that
+conducts only while the cell's own phase is high, when the input gate is off.
+DN carries the same level as LX, so the loop needs no extra inverter and the
+cell keeps its device count. A write no longer meets any opposing device.
+
+The steer latch bench (phase generator, two steer cells, taps that change in
+each idle half and flip for 40 ns while the latch is opaque) reproduced the
+fault with the old latch at slow_cold, where D stayed at 1. With the new latch
+every level check and all 14 writes passed at tt, slow_cold, fast_hot and the
+four crossings (ss at 1.89 V and 85 C, ff at 1.71 V and 0 C, ss with low
+resistors and capacitors, ff with high ones), and D settled within 1 ns of the
+tap edge.
