@@ -133,3 +133,5 @@ every level check and all 14 writes passed at tt, slow_cold, fast_hot and the
 four crossings (ss at 1.89 V and 85 C, ff at 1.71 V and 0 C, ss with low
 resistors and capacitors, ff with high ones), and D settled within 1 ns of the
 tap edge.
+The whole-circuit system run at slow_cold has not yet been repeated with the
+new latch.
