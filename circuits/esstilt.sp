@@ -18,11 +18,13 @@ XBIAS  VDD VSS VREF VBP VBP VCP VBN VCN IBTIA bias
 XTRIM  VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMH VBP VBN trim_dac
 XVCM   VDD VSS VCM vcm
 
-* bias line wires
-CWBP   VBP   VSS 0.5p
-CWCP   VCP   VSS 0.5p
-CWBN   VBN   VSS 0.5p
-CWCN   VCN   VSS 0.5p
+* bias line wires from bias to the two arrays
+* The arrays' own bias buses, 0.14 pF to 0.27 pF a line in each, come with
+* their extraction.
+CWBP   VBP   VSS 0.2p
+CWCP   VCP   VSS 0.2p
+CWBN   VBN   VSS 0.2p
+CWCN   VCN   VSS 0.2p
 
 * ----------------------------------------------------------------------------
 * Phases

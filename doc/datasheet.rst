@@ -82,7 +82,11 @@ The FIR register shifts BS in on the rising edge of CLK. TAP1 is registered on
 the falling edge and TAP2 on the rising edge, so each bench receives new data
 at the start of its idle half and both halves of a period carry the same code
 with one clock of latency. A latch in each steer cell is transparent while its
-own phase is low, so the data of a bench never changes while it delivers.
+own phase is low, so the data of a bench never changes while it delivers. Its
+feedback gate conducts only while the phase is high, so a write never meets an
+opposing device. All four switch gates of a cell, the data switches to A and B
+and the switches to VCM, are driven through one matched decode stage from the
+phase lines, so the non-overlap reaches them whole.
 
 3.2 Start-up search
 ~~~~~~~~~~~~~~~~~~~
@@ -114,10 +118,14 @@ supply ramp starts.
 4. Characteristics
 ------------------
 
-The table below gives the figures of the named runs of
-``signoff run signoff/esstilt.toml``. Every figure is from transistor-level
-schematics with estimated wire loads. No block is drawn or extracted yet, and
-the real-number model is not built, so no model figure exists.
+The table below gives the figures of the named benches in one whole
+``signoff run signoff/esstilt.toml`` (commit 0e4711a, bias lines with 0.5 pF
+of estimated wire load). Every figure is from transistors, with the generator
+arrays extracted from their layout and the other blocks as schematics with
+estimated wire loads. The mismatch samples at slow_cold and fast_hot come from
+``make crossings``. The real-number model is not built, so no model figure
+exists. The drain margin is the smallest Vds - Vdsat of the generators and
+cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
 
 .. list-table::
    :header-rows: 1
@@ -130,57 +138,63 @@ the real-number model is not built, so no model figure exists.
      - Run
    * - DC level error at 1/8, 1/2, 7/8 (% FS)
      - at most 1
-     - 0.012, 0.012, 0.042
-     - 48.8, 42.3, 9.3 (unmet)
-     - 0.031, 0.006, 0.044
+     - 0.106, 0.011, 0.127
+     - 0.209, 0.026, 0.272
+     - 0.024, 0.005, 0.037
      - system
    * - Step 1/8 to 7/8 settling (us)
      - at most 40
      - 20
-     - 74 (unmet)
+     - 21.5
      - 19
      - system, density 7
    * - Supply current at 1/2 (mA)
-     - at most 1.1
-     - 0.553
-     -  
-     -  
+     - at most 1.1 at tt
+     - 0.561
+     - 0.497
+     - 0.657
      - system, density 4
    * - Output noise 10 Hz to 50 kHz, full scale (uV rms)
      - at most 150
-     - 54.1
-     - no value (unmet)
-     - 57.3
+     - 53.8
+     - 52.8
+     - 56.2
      - noise, .noise estimate
    * - Output noise, midscale (uV rms)
      - reported
      - 17.3
-     - no value
-     - 16.8
+     - 18.0
+     - 16.6
      - noise, .noise estimate
    * - P/N imbalance after the search (% of bench current)
      - at most 3
-     - 0.012
-     - 0.255
-     - 0.253
+     - 0.315
+     - 0.383
+     - 0.080
      - calib
    * - P/N imbalance, worst of 20 mismatch samples (%)
      - at most 3
-     - 0.854
-     -  
-     -  
+     - 0.916
+     - @@SSAMP@@
+     - @@FSAMP@@
      - calib, samples
    * - P/N imbalance after a reset at negative full scale (%)
      - at most 3 (own row)
      -  
-     - 0.253
+     - 0.383
      -  
      - calib_reset
    * - P/N imbalance at code 16 before the search (%)
      - reported
-     - 0.248
-     - 1.99
-     - 3.63
+     - 0.060
+     - 0.111
+     - 0.161
+     - calib
+   * - Final trim code
+     - reported
+     - 15.5
+     - 15.5
+     - 15.5
      - calib
    * - Comparator offset, sigma of 30 samples (mV)
      - at most 2
@@ -202,16 +216,28 @@ the real-number model is not built, so no model figure exists.
      - tia_loop
    * - V-I loop margin (deg)
      - at least 55
-     - 65.4
-     - 62.1
-     - 70.2
+     - 70.7
+     - 68.2
+     - 74.3
      - bias_loop
    * - Start-up, from the start of a 10 us ramp (us)
      - at most 20
-     - 13.7
-     - 14.6
-     - 13.0
+     - 11.4
+     - 12.4
+     - 10.7
      - startup
+   * - Smallest generator drain margin, Vds - Vdsat (mV)
+     - reported
+     - 96.7
+     - 91.2
+     - 109.6
+     - system
+   * - Phase gap at the farthest cell (ns)
+     - 1.5 to 3 (design review)
+     - 1.72 to 2.34
+     - 2.18 to 2.98
+     - 1.37 to 1.85 (unmet)
+     - system
    * - Model against transistors (% FS)
      - at most 0.5
      - not built
@@ -244,19 +270,22 @@ current at tt.
      - V-I converter and cascoded mirrors
      - pfet_01v8_lvt amplifier that drives the P master gate directly, P master
        of 5 x 25 generator units (125 unit areas), R_REF of 17/2 units of R_F
-       (53.1 kOhm)
+       (53.1 kOhm), N master of 23 separate W=4 L=19.9 devices in the N unit's
+       model bin
    * - trim_dac
      - 5-bit binary N-side trim and half-step unit
      - series stacks of the P generator unit, steered between the N master and
-       a dump
+       a dump, 0.5% a step
    * - vcm
      - VDD/2 reference
      - res_high_po divider of 10 kOhm Thevenin resistance, 10 pF MIM
    * - gen_array
      - 32 cascoded P/N generator pairs of 2 uA
-     - pfet_01v8 W=4 L=4 and nfet_01v8 W=4 L=8 generators, L=1 cascodes
+     - pfet_01v8 W=4 L=4 and nfet_01v8 W=4 L=8 generators, L=1 cascodes,
+       each one W=4 finger, drawn (section 6)
    * - steer
-     - three P and three N switches, tap latch, decode with CAL override
+     - three P and three N switches, tap latch with gated feedback, decode
+       with CAL override
      - pfet_01v8_lvt and nfet_01v8_lvt switches, 77 fF MIM on each drain
    * - phase_gen
      - non-overlapping phases and buffered CAL lines for 64 cells
@@ -270,7 +299,46 @@ current at tt.
      - StrongARM latch with SR output latch
      - nfet_01v8 input pair W=16 L=2
 
-6. Verification
+6. Layout
+---------
+
+One bench's generator array is drawn by layout/gen_array.tcl from the kit's
+device generators (``make layout``). Every generator and cascode is one W=4
+finger, as in the schematic and the bias masters, and a generator shares its
+inner diffusion with its cascode. The eight active rows are N P P N N P P N
+from top to bottom, mirrored about the middle tap strip, so the bench's P
+total and N total share the array's centroid. A ring of 72 dummies with
+every terminal tied to its supply surrounds them, with three substrate and
+two well tap strips. The four bias lines are shared buses, and each pair's P
+and N outputs run side by side on equal metal3 tracks to the top or bottom
+edge, where all 70 ports are labelled.
+
+The array measures 134.8 um by 60.0 um (8,088 um2). ``signoff run
+signoff/gen_array.toml`` finds no DRC error in the kit's KLayout deck or in
+Magic's full rules, and LVS matches 128 devices and 70 ports. The extraction
+is capacitance only. The table below gives its capacitance on the main nets
+of one array, coupling included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitance (fF)
+   * - P_k, N_k (outer and inner columns)
+     - 5.1 to 6.3
+   * - internal generator drains
+     - 1.1 to 1.3
+   * - VBP, VCP, VBN, VCN
+     - 192, 141, 266, 144
+   * - VDD, VSS
+     - 509, 608
+
+Every whole-circuit bench simulates this extraction in place of the
+schematic array.
+
+.. image:: gen_array_layout.png
+
+7. Verification
 ---------------
 
 ngspice has no periodic noise analysis and its devices are silent in

@@ -35,26 +35,29 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
      - With CLK held, the delivering latches of the noise bench can settle at
        either value or mid-rail, so a wrong circuit reads quiet and passes.
      - high
-     - .nodeset on each delivering latch, and the figures are printed only
-       after OUTP - OUTN and I_REF have been checked.
-     - tests/noise_latch_test.tcl applies tests/faults/noise_half_latches.patch
-       to a copy and shows that *noise* then prints no figure.
+     - The bench settles the circuit at its own corner and takes nodesets for
+       the latches and analog nodes from that run. The figures are printed
+       only after OUTP - OUTN, the current reaching each input and I_REF have
+       been checked (finding B4).
+     - tests/noise_latch_test.tcl applies
+       tests/faults/noise_settle_wrong_taps.patch to a copy and shows that
+       *noise* then prints no figure.
    * - R3
      - The whole-circuit transient of 650 clocks would not fit the CI time.
      - high
      - One run a density, BS held during the search, TMAX of 20 ns on every
        .tran. No fault is aimed at a system row.
-     - ``make slice``, which CI runs before the whole sign-off, times the
-       search and 20 switching clocks at tt and slow_cold, and *system* prints
-       cpu_s for each run.
+     - *system* prints cpu_s for each run, and ``make slice`` (outside CI)
+       times the search and 20 switching clocks at tt and slow_cold.
    * - R4
      - The P and N stacks had 5 mV of headroom, so drains left saturation in
        the gaps.
      - medium
      - VCM Thevenin resistance 10 kOhm, 77 fF on each generator drain, 30 mV
        of bus movement and 50 mV of margin in each stack.
-     - *system* prints drain_margin_mv, the smallest Vds - Vdsat of the far
-       pair's generators and cascodes over the density window.
+     - *system* prints drain_margin_mv, the smallest Vds - Vdsat of the
+       generators and cascodes of pairs 0, 15, 16 and 31 of both benches over
+       the density window (finding B9).
    * - R5
      - The truncating search leaves 0 to 1 step of residue, which costs half of
        it in gain.
@@ -82,8 +85,8 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
      - phase_gen drives 64 cells a phase, and the gap is measured at the
        switch gates of the farthest cell.
      - *system* prints gap_min_ns and gap_max_ns at the farthest cell of each
-       bench. tt (1.62 ns to 2.26 ns) and slow_cold (2.06 ns to 2.96 ns) hold
-       the window, fast_hot (1.25 ns to 1.78 ns) does not and is listed.
+       bench, and benches/phase_gap.sp measures them at every corner and
+       crossing (finding B3).
    * - R9
      - The settling reference was undefined.
      - low
@@ -140,3 +143,122 @@ cases. Each was run on the shortest bench that shows it.
        and prints the lower margin of each.
      - *tia_loop* at every corner (pm_dm_deg, pm_cm_deg, and the four margins
        by name).
+
+3. Review of the first build
+----------------------------
+
+The landed first build was read as a design review would read it (netlists,
+benches and a clean-clone CI run), and the plan of the corners and the layout
+was reviewed again. Each finding below was run on the bench named beside it.
+Figures marked *whole run* are from ``signoff run signoff/esstilt.toml`` with
+the extracted array (the whole run of commit 0e4711a), and those marked *crossings* from
+``make crossings`` (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The tap latch wrote against an always-on keeper. At ss, 1.71 V and
+       0 C the input gate lost the fight, so latches holding 1 could not take
+       0 and the DC level missed by 9% to 49% of full scale.
+     - high
+     - The keeper is a transmission gate from DN to LX that conducts only
+       while the cell's own phase is high, when the input gate is off, so a
+       write never meets an opposing device (doc/failures.rst, entries 10
+       and 12).
+     - benches/steer_latch.sp writes and holds both values at every corner
+       and crossing (*crossings*). *system* at slow_cold, densities 1, 4 and
+       7 (*whole run*): 0.209%, 0.026% and 0.272% of full scale, settling 21.5 us, 0.497 mA at 1/2.
+   * - B2
+     - The noise nodesets came from a committed tt operating point, and at
+       slow_cold the midscale point landed at 0.789 V, so the row had no
+       value.
+     - high
+     - *noise* settles the circuit at its own corner in the same run and
+       takes the nodesets of the analog nodes and the latches from it. The
+       nodeset files and their script are gone (doc/failures.rst, entry 13).
+     - *noise* at every corner (*whole run*): 53.8, 52.8 and 56.2 uV rms at full scale at tt, slow_cold and fast_hot, each after its own settling run.
+   * - B3
+     - The data switches took their gates through a decode gate and the VCM
+       switches took the phase lines directly, so each cell saw the gap
+       plus or minus 0.32 ns, and fast_hot gave 1.25 ns.
+     - medium
+     - The VCM switch gates GPV and GNV are copies of the B-side decode gates
+       with the data input tied, so all four switch gates of a cell see one
+       delay, and the gap resistors of phase_gen are 18 um long. The 3 ns
+       ceiling, worked at each corner's own generator current against the
+       drain capacitance measured in the same deck, is 3.04 ns at the
+       tightest case (ss devices with low resistors, 2.40 uA, 72.9 fF), where
+       the gap itself is 2.0 ns and the drain moves 69 mV.
+     - benches/phase_gap.sp with 64 steer cells and the line wires, at every
+       corner and crossing (*crossings*): the window holds everywhere, 1.58 ns
+       to 1.70 ns at fast_hot and 2.67 ns to 2.88 ns at slow_cold. *system*
+       prints gap_min_ns and gap_max_ns (*whole run*): tt 1.72 ns to 2.34 ns and slow_cold 2.18 ns to 2.98 ns hold, fast_hot
+       gives 1.37 ns to 1.85 ns. In the system run the gap moves by up to
+       0.4 ns from clock to clock whatever the cell's own data, which the fixed
+       pattern of the gap deck does not show. The fast_hot miss stands in
+       signoff/pending (second attempt).
+   * - B4
+     - The noise bench checked full scale against 0.8 V within 16 mV, which a
+       pre-trim imbalance of 4% moves out of the band, so a good die could
+       print no figure.
+     - medium
+     - Full scale is checked against R_F, read from the operating point,
+       times the delivering bench's summed P and N currents, read on each
+       pair's switches. The current into A less the current into B must also
+       equal the taps' signed sum within 1% of full scale, which catches a
+       latch at the wrong level or at mid-rail.
+     - *noise* prints op_vdiff_fs beside op_target_fs (*whole run*), and
+       tests/noise_latch_test.tcl shows the refusal of a wrong latch pattern.
+   * - B5
+     - CI took 45 to 56 minutes. ``make slice`` ran in CI and repeated what
+       the system runs measure, and device bypass had not been judged.
+     - medium
+     - ``make slice`` is a make target outside CI. Device bypass is on in the
+       system deck after 20-clock slices at tt, slow_cold and fast_hot.
+       A tolerance of reltol=2e-3 cut a further 13% but moved the search's
+       final code at tt from 15.5 to 17.5, so it was not adopted.
+     - doc/speed.rst records the slices, the CPU of every bench and of CI,
+       and names the largest remaining cost.
+   * - B5b
+     - Nine runs side by side filled the memory, and a killed bench said only
+       that ngspice failed.
+     - medium
+     - A run with the extracted array holds 2.62 GB, so CI runs seven at a
+       time (doc/failures.rst, entry 15). A bench whose ngspice is killed
+       says so.
+     - tests/bench_test.tcl kills an ngspice run and checks the message.
+       doc/speed.rst gives the memory of the whole run.
+   * - B7
+     - Splitting each generator into two W=2 fingers for a per-tap centroid
+       moves the extracted devices into another model bin, which LVS does
+       not see.
+     - high
+     - Every unit of layout/gen_array.tcl is one W=4 finger. The rows are
+       N P P N N P P N, mirrored about the middle, inside a ring of 72 tied
+       dummies, so the bench's P total and N total share the centroid.
+     - ``signoff run signoff/gen_array.toml``: DRC, LVS (128 devices, 70
+       ports) and the noise row with the array extracted.
+   * - B9
+     - The drain margin was printed for the far pair only.
+     - low
+     - *system* reads the devices of pairs 0, 15, 16 and 31 of both benches
+       by their terminals, so that the extracted array's renumbered devices
+       are found.
+     - *system* drain_margin_mv at every corner (*whole run*), in the
+       datasheet.
+   * - B10
+     - The search landed on 15.5 at tt, 19.5 at slow_cold and 8.5 at
+       fast_hot, leaving 4.25% of the trim range at fast_hot.
+     - medium
+     - The N master is one level of 23 separate W=4 devices in the unit's
+       model bin (doc/failures.rst, entry 14).
+     - *calib* at every corner (*whole run*): final code 15.5 at all three corners, pre-trim imbalance 0.060%, 0.111% and
+       0.161%, residue 0.315%, 0.383% and 0.080%. ``make crossings``
+       runs the 20 mismatch samples at slow_cold and fast_hot as well.

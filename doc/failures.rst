@@ -135,3 +135,50 @@ resistors and capacitors, ff with high ones), and D settled within 1 ns of the
 tap edge.
 The whole-circuit system run at slow_cold has not yet been repeated with the
 new latch.
+
+13. Noise operating point taken from another corner
+---------------------------------------------------
+
+The noise bench took its analog nodesets from a tt operating point that a
+separate script had written into the repository. At slow_cold the midscale
+variant found 0.789 V instead of 0 from those nodesets, and the bench's own
+check refused it, so the row had no value there. The bench now settles the
+circuit at its own corner first: a 40 us transient from a supply ramp with
+CLK low, so that every delivering latch takes its tap while transparent, then
+CLK high. Its final analog nodes and latch nodes become the nodesets of the
+noise run, and the committed nodeset files are gone.
+
+A first version wrote every node of the settling run as a nodeset, about
+1,560 of them. At slow_cold Newton then failed from that start, gmin stepping
+pulled every latch to the same state, and both variants came out at full
+scale. The check caught it (midscale read 0.789 V against a target of 0), and
+the nodesets are now limited to the analog blocks, the buses and the latch
+nodes, with which Newton converges directly (noise bench at slow_cold,
+extracted array: 52.7 uV rms at full scale and 17.9 uV at midscale).
+
+14. P/N balance moved 5.6% over the corners
+-------------------------------------------
+
+The search landed on code 15.5 at tt, 19.5 at slow_cold and 8.5 at fast_hot, so
+at fast_hot only 4.25% of the trim range was left for mismatch. A DC copy of
+bias, trim and one bench reproduced the calib bench's pre-trim imbalance within
+0.01% and showed two causes. The kit scales its ss and ff threshold shift by the
+total width of an instance, so the 21-finger devices of the N master (W=84)
+moved against the W=4 generator unit by about 1.9%. A series stack of N units
+also drifts against a single unit, mostly with temperature, by 3.2% to 3.8%
+from slow_cold to fast_hot, whatever the stack height. The N master is now one
+level of 23 separate W=4 devices of L=19.9, inside the unit's model bin, and
+follows the unit within 0.3%. The search then lands on 15.5 at all three
+corners (calib bench, schematic array).
+
+15. Nine extracted runs side by side ran out of memory
+------------------------------------------------------
+
+With the extracted array in every bench, one whole-circuit ngspice run holds
+2.62 GB (anonymous memory of the calib, noise and system runs) instead of
+2.25 GB. The first whole sign-off with the extraction ran nine of them side by
+side, which left under 0.5 GB of the machine's 23 GB, and the kernel stopped
+three runs within a minute. The benches now name such a stop (ngspice was
+killed, most likely by the kernel for lack of memory) instead of only saying
+that ngspice failed, and CI runs seven simulations at a time, which leaves
+about 4.5 GB free.

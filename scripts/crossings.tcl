@@ -26,46 +26,15 @@ set crossings {
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
-# The locked rows and the project's benches with the crossings in place of
-# the corners. Rows that name their own corners are left out.
-proc blocks {text} {
-    set result {}
-    set current ""
-    foreach line [split $text \n] {
-        if {[regexp {^\[} $line]} {
-            lappend result $current
-            set current ""
-        }
-        append current $line\n
-    }
-    lappend result $current
-    return $result
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set config ""
-foreach block [blocks [read_text signoff/esstilt.limits.toml]] {
-    if {[string match {\[\[corner\]\]*} $block] || [regexp -line {^corners\s*=} $block]} {
-        continue
-    }
-    append config $block
-}
+# The project's configuration with the crossings as further corners, and the
+# latch and gap decks of steer and phase_gen as further benches
+set config "include = \"signoff/esstilt.toml\"\n\n"
 foreach {name process vdd temp passives} $crossings {
     append config "\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\n"
     append config "vdd     = $vdd\ntemp    = $temp\nres     = \"$passives\"\ncap     = \"$passives\"\n\n"
 }
-foreach block [blocks [read_text signoff/esstilt.toml]] {
-    if {[regexp -line {^include\s*=} $block] || [regexp -line {^corners\s*=} $block]
-        || [string match {\[\[fault\]\]*} $block]} {
-        continue
-    }
-    append config $block
+foreach bench {steer_latch phase_gap} {
+    append config "\[\[bench\]\]\nname = \"$bench\"\ndeck = \"benches/$bench.sp\"\n\n"
 }
 set channel [open $work/crossings.toml w]
 puts -nonewline $channel $config
@@ -74,23 +43,46 @@ close $channel
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# Whole-circuit runs hold about 2.3 GB each, so eight at a time fit the 24 GB
-# of these machines. A run that misses a row makes signoff exit non-zero,
-# which is a result here, not a stop.
-proc sim {label args} {
+# A whole-circuit run holds about 2.6 GB, so seven at a time fit the 23 GB of
+# these machines; ESSTILT_JOBS lowers that when other runs share the machine.
+# The two system runs take the longest and start first, beside the rest. A
+# run that misses a row makes signoff exit non-zero, which is a result here,
+# not a stop.
+set jobs [expr {[info exists env(ESSTILT_JOBS)] ? $env(ESSTILT_JOBS) : 7}]
+
+proc command_for {label args} {
     global work
-    set command [list signoff sim {*}$args --out $work/$label]
-    puts "+ [join $command]"
-    catch {exec {*}$command 2>@1} output
+    return [list signoff sim {*}$args --out $work/$label]
+}
+
+proc keep {label output} {
+    global work
     set channel [open $work/$label.txt w]
     puts $channel $output
     close $channel
     puts $output
 }
 
-set names [join [dict keys $crossings] ,]
+proc sim {label args} {
+    set command [command_for $label {*}$args]
+    puts "+ [join $command]"
+    catch {exec {*}$command 2>@1} output
+    keep $label $output
+}
+
+set names [join [lmap {name process vdd temp passives} $crossings {set name}] ,]
+set system [command_for system $work/crossings.toml system --corner ss_res_low,ff_hot_low \
+    --at density=4 -j 2]
+puts "+ [join $system]"
+set pipe [open "|$system 2>@1" r]
+
+set rest [expr {max($jobs - 2, 1)}]
+sim gates $work/crossings.toml steer_latch phase_gap --corner tt,slow_cold,fast_hot,$names -j $rest
 sim short $work/crossings.toml noise calib tia_loop bias_loop startup \
-    --corner $names --samples 0 -j 8
-sim comparator $work/crossings.toml comparator --corner $names -j 8
-sim system $work/crossings.toml system --corner ss_res_low,ff_hot_low --at density=4 -j 2
-sim calib_samples signoff/esstilt.toml calib --corner fast_hot,slow_cold -j 8
+    --corner $names --samples 0 -j $rest
+sim comparator $work/crossings.toml comparator --corner $names -j $rest
+sim calib_samples signoff/esstilt.toml calib --corner fast_hot,slow_cold -j $rest
+
+set output [read $pipe]
+catch {close $pipe}
+keep system $output

@@ -28,14 +28,14 @@ set terminal pngcairo size 800,450 font "Sans,10"
 set grid
 
 set output "@DOC@/step_tt.png"
-set title "Whole circuit at tt: start-up search, 1/8 and step to 7/8 (schematic)"
+set title "Whole circuit at tt: start-up search, 1/8 and step to 7/8 (generator arrays extracted)"
 set xlabel "time (us)"
 set ylabel "OUTP - OUTN (V)"
 set key off
 plot "@STEP@" using ($1*1e6):2 every ::1 with lines lw 1
 
 set output "@DOC@/noise_tt.png"
-set title "Static output noise density at tt, .noise estimate (schematic)"
+set title "Static output noise density at tt, .noise estimate (generator arrays extracted)"
 set xlabel "frequency (Hz)"
 set ylabel "density (nV/rtHz)"
 set logscale xy

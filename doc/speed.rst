@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------------
+.. speed.rst  CPU time and memory of the benches and of CI
+.. ----------------------------------------------------------------------------
+
+Run time and memory
+===================
+
+1. Where the time goes
+----------------------
+
+The whole-circuit system transient sets the length of CI. A run ramps the
+supply, searches for 112 clocks with the phases parked and then switches for
+about 190 clocks, and the switching clocks cost nearly all of its CPU. A
+rusage of the first build at tt gave about 111 time points a switching clock,
+half of them within 25 ns of a clock edge, 4 Newton iterations a point and 69%
+of the analysis in device loads. Nine system runs (three densities at three
+corners) make up about four fifths of the CPU of CI.
+
+2. Simulator settings
+---------------------
+
+The slices below are ``make slice`` runs (supply ramp, search and 20 switching
+clocks at density 1/2), one ngspice thread each with at most six runs on the
+machine's 8 cores, before the latch of steer was redesigned. The level is the
+mean of the last ten clocks of OUTP - OUTN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - CPU (s)
+     - Time points
+     - Level (V)
+   * - default (KLU, trtol 7)
+     - tt
+     - 368.7 (memory full)
+     - 4,481
+     - -0.495715
+   * - bypass=1
+     - tt
+     - 199.0
+     - 4,486
+     - -0.495649
+   * - bypass=1, vntol=1e-5, abstol=1e-11
+     - tt
+     - 213.4
+     - 4,463
+     - -0.495400
+   * - bypass=1, reltol=2e-3
+     - tt
+     - 172.9
+     - 3,894
+     - -0.497807
+   * - default
+     - fast_hot
+     - 283.0
+     - 4,535
+     - -0.486260
+   * - bypass=1
+     - fast_hot
+     - 213.7
+     - 4,514
+     - -0.486211
+   * - default
+     - slow_cold
+     - 284.0
+     - 4,628
+     - -0.293923
+   * - bypass=1
+     - slow_cold
+     - 210.3
+     - 4,619
+     - -0.310772
+
+The default run at tt shared the machine with runs that had filled its memory
+(31 s of system time), so its CPU is not a clean figure. Device bypass takes
+about a quarter off at fast_hot and slow_cold, and the levels at tt and
+fast_hot agree within 0.07 mV, so the system deck uses it. At slow_cold the old latch was
+still stuck in a ratioed fight, and the two levels differ by 17 mV there.
+With the new latch, a slice at slow_cold without bypass and the same span of
+the whole run's slow_cold record at 1/2 with bypass agree within 0.12 mV
+(-0.497558 V and -0.497675 V over the last ten clocks), so bypass holds at all
+three corners. A relative tolerance of 2e-3 cut another 13% but moved the
+search's final code at tt from 15.5 to 17.5, so the search is sensitive to it
+and it is not used. Looser absolute tolerances gave nothing.
+
+3. Benches and CI
+-----------------
+
+The table below gives the ngspice CPU of each command bench in the whole run
+of signoff/esstilt.toml at commit 0e4711a, with the extracted array, seven
+simulations at a time on 8 cores. The deck benches (comparator, tia_loop,
+bias_loop) print no CPU time and take seconds each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (s)
+   * - system, tt, densities 1, 4, 7
+     - 3
+     - 1,971, 1,939, 2,141
+   * - system, slow_cold, densities 1, 4, 7
+     - 3
+     - 2,056, 1,976, 2,152
+   * - system, fast_hot, densities 1, 4, 7
+     - 3
+     - 1,702, 1,621, 1,917
+   * - noise (settling, operating point and .noise, two variants)
+     - 3
+     - 1,024
+   * - calib, three corners and 20 samples
+     - 23
+     - 1,939
+   * - calib_reset
+     - 1
+     - 665
+   * - startup
+     - 3
+     - 122
+
+The nine system runs took 17,474 s of 21,224 s, and the spec check 4,101 s of
+wall time, with the crossings of ``make crossings`` sharing the machine in its
+last 15 minutes. Bypass saved about a quarter a run, but the redesigned steer
+cell has six more devices, all of which switch with the phases, and a system
+run at tt still costs about 2,000 s. The largest remaining cost is therefore
+the switching clocks of the system runs, about 110 time points each with all
+64 steer cells and phase_gen moving. The next lever is that cost itself: the
+time step restarts at about 1 ps at each source and bridge breakpoint near a
+clock edge, and the tap bridges switch at the same edges as the phases.
+
+The CPU of each CI run (the children of .ci/run, from the shell's own times)
+is recorded below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - Wall time (s)
+     - CPU (s)
+   * - clean clone of the first build (before this record was kept)
+     - 2,674
+     - not recorded
+   * - @@CI@@
+     - @@CIWALL@@
+     - @@CICPU@@
+
+The aim of at most 12,000 s of CPU is not met. On a machine with 2 cores CI
+would take about three hours, over its 120-minute limit.
+
+4. Memory
+---------
+
+A whole-circuit ngspice run with the extracted array holds 2.62 GB of
+anonymous memory, against 2.25 GB with the schematic array. The first whole
+run with the extraction ran nine side by side, which left under 0.5 GB free,
+and the kernel stopped three of them (doc/failures.rst, entry 15). With seven
+at a time the machine used 18.5 GB of 23 GB and kept 5.5 GB free throughout
+(sampled every 15 s), so CI and ``make crossings`` run seven at a time.

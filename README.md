@@ -28,81 +28,97 @@ N currents of a pair are equal.
 ```
 
 Each leaf is one hand-written SPICE subcircuit in circuits/, and
-circuits/esstilt.sp holds only their instances and estimated wire loads.
+circuits/esstilt.sp holds only their instances and estimated wire loads. The
+generator array is also drawn (layout/gen_array.tcl), and its extraction
+replaces the schematic in every whole-circuit bench.
 
 ## 2. Results
 
 The table below gives the specification's limits and the figures of the
 benches named beside them, from one whole `signoff run signoff/esstilt.toml`
-on a clean clone (the run of CI). Every figure is from transistor-level
-schematics with estimated wire loads. Nothing is extracted yet and the
-real-number model is not built, so no figure comes from either. That run ended
-SIGNOFF FAIL on one item alone: the calib_reset bench stopped on its own check,
-which wanted one DONE where a reset run has two (doc/failures.rst, entry 11).
-With the check mended, the same record gives 0.253%, which is the figure below;
-every other miss of the run stands in signoff/pending with its cause, and the
-whole run has not been repeated since that mend.
+(the whole run of commit 0e4711a, in which the bias lines still carried
+0.5 pF of estimated wire load each, now 0.2 pF). Every figure comes from transistor-level circuits with the
+generator arrays extracted from their layout (capacitance only) and the other
+blocks as schematics with estimated wire loads. The real-number model is not
+built, so no figure comes from a model.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| DC level error at 1/8, 1/2, 7/8 (% FS) | at most 1 | 0.012, 0.012, 0.042 | 48.8, 42.3, 9.3 (unmet) | 0.031, 0.006, 0.044 | system |
-| Step 1/8 to 7/8 settling (us) | at most 40 | 20 | 74 (unmet) | 19 | system, density 7 |
-| Supply current at 1/2 (mA) | at most 1.1 | 0.553 | | | system, density 4 |
-| Output noise 10 Hz to 50 kHz, full scale (uV rms) | at most 150 | 54.1 | no value (unmet) | 57.3 | noise, .noise estimate |
-| Output noise, midscale (uV rms) | reported | 17.3 | no value | 16.8 | noise, .noise estimate |
-| P/N imbalance after the search (% of bench current) | at most 3 | 0.012 | 0.255 | 0.253 | calib |
-| P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.854 | | | calib, samples |
-| P/N imbalance after a reset at negative full scale (%) | at most 3 (own row) | | 0.253 | | calib_reset |
-| P/N imbalance at code 16 before the search (%) | reported | 0.248 | 1.99 | 3.63 | calib |
+| DC level error at 1/8, 1/2, 7/8 (% FS) | at most 1 | 0.106, 0.011, 0.127 | 0.209, 0.026, 0.272 | 0.024, 0.005, 0.037 | system |
+| Step 1/8 to 7/8 settling (us) | at most 40 | 20 | 21.5 | 19 | system, density 7 |
+| Supply current at 1/2 (mA) | at most 1.1 at tt | 0.561 | 0.497 | 0.657 | system, density 4 |
+| Output noise 10 Hz to 50 kHz, full scale (uV rms) | at most 150 | 53.8 | 52.8 | 56.2 | noise, .noise estimate |
+| Output noise, midscale (uV rms) | reported | 17.3 | 18.0 | 16.6 | noise, .noise estimate |
+| P/N imbalance after the search (% of bench current) | at most 3 | 0.315 | 0.383 | 0.080 | calib |
+| P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.916 | | | calib, samples |
+| P/N imbalance after a reset at negative full scale (%) | at most 3 (own row) | | 0.383 | | calib_reset |
+| P/N imbalance at code 16 before the search (%) | reported | 0.060 | 0.111 | 0.161 | calib |
+| Final trim code | reported | 15.5 | 15.5 | 15.5 | calib |
 | Comparator offset, sigma of 30 samples (mV) | at most 2 | 1.07 | | | comparator, samples |
 | TIA differential margin, lower of zero and full scale (deg) | at least 55 | 96.1 | 101.3 | 88.7 | tia_loop |
 | CMFB margin, lower of zero and full scale (deg) | at least 55 | 76.5 | 81.6 | 69.5 | tia_loop |
-| V-I loop margin (deg) | at least 55 | 65.4 | 62.1 | 70.2 | bias_loop |
-| Start-up, from the start of a 10 us ramp (us) | at most 20 | 13.7 | 14.6 | 13.0 | startup |
+| V-I loop margin (deg) | at least 55 | 70.7 | 68.2 | 74.3 | bias_loop |
+| Start-up, from the start of a 10 us ramp (us) | at most 20 | 11.4 | 12.4 | 10.7 | startup |
+| Smallest generator drain margin, Vds - Vdsat (mV) | reported | 96.7 | 91.2 | 109.6 | system |
+| Phase gap at the farthest cell (ns) | 1.5 to 3 (design review) | 1.72 to 2.34 | 2.18 to 2.98 | 1.37 to 1.85 (unmet) | system |
 | Model against transistors (% FS) | at most 0.5 | not built | not built | not built | |
 
-The slow_cold system rows fail because the steer latch keeper overpowers the
-latch's input gate at ss and 0 C (doc/failures.rst, entry 10). The noise bench
-refuses its slow_cold midscale operating point, so that row has no value
-there.
+Every row of the specification that the transistors carry is met at all three
+corners and in the 20 mismatch samples. The supply current is a row at tt
+alone, and the other two corners are given for reference. signoff marks these
+rows "met on the schematic", because every block but gen_array is still a
+schematic. The phase gap at fast_hot misses the window of the design review
+and stands in signoff/pending with its cause (doc/design_review.rst, finding
+B3). `signoff run signoff/gen_array.toml` passes DRC, LVS, extraction and its
+planted fault, and its noise row reads 53.8, 52.8 and 56.2 uV rms with the
+array extracted. signoff leaves that row open because the other blocks of the
+noise bench are not drawn, which the specification does not ask for, so it
+stands in signoff/pending as a limit of the tool.
 
-`make slice`, which CI runs before the whole sign-off, took 232 s of ngspice
-CPU at tt and 235 s at slow_cold for the 86 us of supply ramp and search and 20
-switching clocks. CPU time of ngspice for each system run (the bench's cpu_s,
-nine runs side by side on 8 cores): 1,850 s to 2,120 s for densities 1/8 and 1/2, and 2,080 s to
-2,300 s for 7/8. The whole CI run on a clean clone took 2,674 s (45 minutes), against an aim of
-30 minutes.
+The run took 4,101 s of wall time for the rows of signoff/esstilt.toml with
+seven simulations at a time on 8 cores. ngspice CPU of the nine system runs
+was 1,621 s to 2,152 s each (17,474 s in all), with device bypass on, and that
+of the 23 calib runs 1,939 s. doc/speed.rst gives the CPU of every bench, the
+memory of the runs and the CPU of each CI run.
 
 ## 3. Use
 
-Two commands do all the work on a fresh machine of this kind (Debian with the
-sky130A kit under PDK_ROOT, ngspice 45, Icarus Verilog 13 and signoff on PATH):
+Two commands do the work on a fresh machine of this kind (Debian with the
+sky130A kit under PDK_ROOT, ngspice 45, Icarus Verilog 13, Magic, netgen,
+KLayout and signoff on PATH):
 
 | What | Command |
 |---|---|
 | Main job: whole-circuit system bench at tt, densities 1/8, 1/2 and 7/8 | `make system` |
 | Tests | `make test` |
 
-`make` builds the logic for the benches, `make slice` times the search and 20
-switching clocks at tt and slow_cold, and `make signoff` runs the whole
-sign-off. CI runs `bash .ci/run`, which installs the Debian packages it needs
-and runs all of these.
+`make` builds the logic for the benches and draws the generator array into
+build/layout (`make layout`). `make signoff` runs the whole sign-off,
+`make slice` times the search and 20 switching clocks at tt and slow_cold, and
+`make crossings` runs the short benches at the corner crossings
+(doc/crossings.rst). CI runs `bash .ci/run`, which installs the Debian
+packages it needs, builds, runs the tests and the whole sign-off of every
+configuration in signoff/, and prints its wall and CPU time.
 
-Three sets of files are generated and committed with their generators:
-benches/noise_nodeset_fs.sp and benches/noise_nodeset_mid.sp by
-`make nodeset` (scripts/noise_nodeset.tcl), the synthetic records of
-tests/cases by tests/cases/make_cases.tcl, and the plots doc/step_tt.png and
-doc/noise_tt.png by scripts/plots.tcl (gnuplot) from a whole sign-off's run
-folders.
+Two sets of files are generated and committed with their generators: the
+synthetic records of tests/cases by tests/cases/make_cases.tcl, and the plots
+doc/step_tt.png and doc/noise_tt.png by scripts/plots.tcl (gnuplot) from a
+whole sign-off's run folders. doc/gen_array_layout.png is drawn by
+layout/plot.py from the built layout.
 
 ## 4. Sign-off
 
 The project needs signoff, the sign-off command of this machine
 (`signoff help`). `signoff run signoff/esstilt.toml` runs every bench at the
 corners of the locked limits in signoff/esstilt.limits.toml, an exact copy of
-the specification's lock, and holds each figure to its limit. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in signoff/pending with its reason, which CI prints.
+the specification's lock, and holds each figure to its limit.
+`signoff run signoff/gen_array.toml` judges the drawn array alone: zero DRC
+errors, an LVS match and the noise row with the array extracted, under the
+locked limits of signoff/gen_array.limits.toml. Each configuration carries a
+planted fault (a [[fault]] entry with its patch in tests/faults/) that the run
+must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending with its
+reason, which CI prints.
 
 ## 5. Repository
 
@@ -112,6 +128,7 @@ failed stands in signoff/pending with its reason, which CI prints.
 | rtl/ | tap register and start-up search, and the d_cosim wrapper |
 | benches/ | ngspice decks and Tcl command benches |
 | scripts/ | Tcl measurements, deck writing and the make targets |
-| signoff/ | configuration, locked limits and the pending list |
+| layout/ | Magic script of the generator array and its plot |
+| signoff/ | configurations, locked limits and the pending list |
 | tests/ | Tcl and Icarus tests, their cases, and patches for planted faults |
-| doc/ | datasheet, design review table and design failures |
+| doc/ | datasheet, design review table, design failures, crossings and run times |
