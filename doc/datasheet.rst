@@ -175,8 +175,8 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
    * - P/N imbalance, worst of 20 mismatch samples (%)
      - at most 3
      - 0.916
-     - @@SSAMP@@
-     - @@FSAMP@@
+     - 0.940 (crossings run)
+     - 0.668, 15 of 20 (crossings run)
      - calib, samples
    * - P/N imbalance after a reset at negative full scale (%)
      - at most 3 (own row)

@@ -261,4 +261,6 @@ the extracted array (the whole run of commit 0e4711a), and those marked *crossin
        model bin (doc/failures.rst, entry 14).
      - *calib* at every corner (*whole run*): final code 15.5 at all three corners, pre-trim imbalance 0.060%, 0.111% and
        0.161%, residue 0.315%, 0.383% and 0.080%. ``make crossings``
-       runs the 20 mismatch samples at slow_cold and fast_hot as well.
+       ran the 20 mismatch samples at slow_cold and fast_hot as well: final
+       codes 14.5 to 16.5, worst residue 0.940% and 0.668%, with 5 samples at
+       fast_hot stopped by the Icarus shim (doc/crossings.rst).

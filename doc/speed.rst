@@ -143,9 +143,6 @@ is recorded below.
    * - clean clone of the first build (before this record was kept)
      - 2,674
      - not recorded
-   * - @@CI@@
-     - @@CIWALL@@
-     - @@CICPU@@
 
 The aim of at most 12,000 s of CPU is not met. On a machine with 2 cores CI
 would take about three hours, over its 120-minute limit.

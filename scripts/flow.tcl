@@ -107,9 +107,12 @@ proc target_crossings {} {
     run tclsh scripts/crossings.tcl
 }
 
+# Every configuration, seven simulations at a time (2.6 GB each)
 proc target_signoff {} {
     require signoff
-    run signoff run signoff/esstilt.toml
+    foreach config {signoff/esstilt.toml signoff/gen_array.toml} {
+        run signoff run $config -j 7
+    }
 }
 
 proc target_clean {} {

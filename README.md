@@ -36,10 +36,11 @@ replaces the schematic in every whole-circuit bench.
 
 The table below gives the specification's limits and the figures of the
 benches named beside them, from one whole `signoff run signoff/esstilt.toml`
-(the whole run of commit 0e4711a, in which the bias lines still carried
-0.5 pF of estimated wire load each, now 0.2 pF). Every figure comes from transistor-level circuits with the
-generator arrays extracted from their layout (capacitance only) and the other
-blocks as schematics with estimated wire loads. The real-number model is not
+(the whole run of commit 0e4711a, in which the bias lines still carried 0.5 pF
+of estimated wire load each, now 0.2 pF). Every figure comes from
+transistor-level circuits with the generator arrays extracted from their
+layout (capacitance only) and the other blocks as schematics with estimated
+wire loads. The real-number model is not
 built, so no figure comes from a model.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
@@ -93,7 +94,8 @@ KLayout and signoff on PATH):
 | Tests | `make test` |
 
 `make` builds the logic for the benches and draws the generator array into
-build/layout (`make layout`). `make signoff` runs the whole sign-off,
+build/layout (`make layout`). `make signoff` runs the whole sign-off of both
+configurations,
 `make slice` times the search and 20 switching clocks at tt and slow_cold, and
 `make crossings` runs the short benches at the corner crossings
 (doc/crossings.rst). CI runs `bash .ci/run`, which installs the Debian
