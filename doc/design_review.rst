@@ -151,8 +151,8 @@ The landed first build was read as a design review would read it (netlists,
 benches and a clean-clone CI run), and the plan of the corners and the layout
 was reviewed again. Each finding below was run on the bench named beside it.
 Figures marked *whole run* are from ``signoff run signoff/esstilt.toml`` with
-the extracted array (the whole run of commit 0e4711a), and those marked *crossings* from
-``make crossings`` (doc/crossings.rst).
+the extracted array (the whole run of commit 0e4711a), and those marked
+*crossings* from ``make crossings`` (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,8 @@ the extracted array (the whole run of commit 0e4711a), and those marked *crossin
        and 12).
      - benches/steer_latch.sp writes and holds both values at every corner
        and crossing (*crossings*). *system* at slow_cold, densities 1, 4 and
-       7 (*whole run*): 0.209%, 0.026% and 0.272% of full scale, settling 21.5 us, 0.497 mA at 1/2.
+       7 (*whole run*): 0.209%, 0.026% and 0.272% of full scale, settling
+       21.5 us, 0.497 mA at 1/2.
    * - B2
      - The noise nodesets came from a committed tt operating point, and at
        slow_cold the midscale point landed at 0.789 V, so the row had no
@@ -183,7 +184,9 @@ the extracted array (the whole run of commit 0e4711a), and those marked *crossin
      - *noise* settles the circuit at its own corner in the same run and
        takes the nodesets of the analog nodes and the latches from it. The
        nodeset files and their script are gone (doc/failures.rst, entry 13).
-     - *noise* at every corner (*whole run*): 53.8, 52.8 and 56.2 uV rms at full scale at tt, slow_cold and fast_hot, each after its own settling run.
+     - *noise* at every corner (*whole run*): 53.8, 52.8 and 56.2 uV rms at
+       full scale at tt, slow_cold and fast_hot, each after its own settling
+       run.
    * - B3
      - The data switches took their gates through a decode gate and the VCM
        switches took the phase lines directly, so each cell saw the gap
@@ -193,9 +196,10 @@ the extracted array (the whole run of commit 0e4711a), and those marked *crossin
        with the data input tied, so all four switch gates of a cell see one
        delay, and the gap resistors of phase_gen are 18 um long. The 3 ns
        ceiling, worked at each corner's own generator current against the
-       drain capacitance measured in the same deck, is 3.04 ns at the
-       tightest case (ss devices with low resistors, 2.40 uA, 72.9 fF), where
-       the gap itself is 2.0 ns and the drain moves 69 mV.
+       drain capacitance measured in the same deck with the array extracted,
+       is 3.33 ns at the tightest case (ss devices with low resistors,
+       2.40 uA, 80.4 fF) and 3.49 ns at fast_hot. There the gap itself is
+       2.0 ns and 1.7 ns, and the drain moves 64 mV and 53 mV.
      - benches/phase_gap.sp with 64 steer cells and the line wires, at every
        corner and crossing (*crossings*): the window holds everywhere, 1.58 ns
        to 1.70 ns at fast_hot and 2.67 ns to 2.88 ns at slow_cold. *system*

@@ -143,8 +143,13 @@ is recorded below.
    * - clean clone of the first build (before this record was kept)
      - 2,674
      - not recorded
+   * - clean clone of commit 6c802f2 (extracted array, seven at a time)
+     - 4,673
+     - 23,644
 
-The aim of at most 12,000 s of CPU is not met. On a machine with 2 cores CI
+In the run of commit 6c802f2 the nine system runs took 17,133 s of the
+23,644 s, and the machine kept at least 5.5 GB free. The aim of at most
+12,000 s of CPU is not met, nor the aim of 30 minutes of wall time. On a machine with 2 cores CI
 would take about three hours, over its 120-minute limit.
 
 4. Memory
