@@ -23,7 +23,6 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 #   both:       I_REF at 10 uA within 20%
 set dir [bench::run_dir]
 set root $bench::root
-set vdd [bench::env_number SIGNOFF_VDD]
 
 set channel [open [file join $root benches noise.sp] r]
 set template [read $channel]
@@ -46,7 +45,6 @@ proc settle_deck {body title mid dir variant} {
     append deck ".include [bench::env_path SIGNOFF_HEADER]\n"
     append deck ".include [bench::env_path SIGNOFF_NETLIST]\n"
     append deck ".param mid=$mid\n"
-    set count 0
     foreach {old new} {
         "VDD    VDD   0     {vdd}"
         "VDD    VDD   0     pwl(0 0 10u {vdd})"
@@ -64,7 +62,6 @@ proc settle_deck {body title mid dir variant} {
             error "noise: '$old' not found in benches/noise.sp"
         }
         set body [string replace $body $start [expr {$start + [string length $old] - 1}] $new]
-        incr count
     }
     append deck $body
     append deck ".control\nset num_threads=1\n"

@@ -80,8 +80,8 @@ append deck [bench::reset_source [list $release]]
 append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
 append deck [bench::include benches/harness.sp]
 # Device bypass skips the loads of devices whose voltages have not moved. It
-# cut the 20-clock slice by about a quarter at tt and fast_hot, with the level
-# of the last ten clocks within 0.1 mV.
+# cut the 20-clock slice by about a quarter, with the level of the last ten
+# clocks within 0.12 mV of the plain run at tt, slow_cold and fast_hot.
 append deck ".option noinit klu bypass=1\n.control\nset num_threads=1\n"
 append deck "save [join $saves]\n"
 append deck "tran 1n $stop_time 0 $tmax\n"

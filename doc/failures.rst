@@ -133,8 +133,8 @@ every level check and all 14 writes passed at tt, slow_cold, fast_hot and the
 four crossings (ss at 1.89 V and 85 C, ff at 1.71 V and 0 C, ss with low
 resistors and capacitors, ff with high ones), and D settled within 1 ns of the
 tap edge.
-The whole-circuit system run at slow_cold has not yet been repeated with the
-new latch.
+The whole sign-off with the extracted array (commit 0e4711a) then read
+0.209%, 0.026% and 0.272% of full scale at slow_cold.
 
 13. Noise operating point taken from another corner
 ---------------------------------------------------
@@ -182,3 +182,14 @@ three runs within a minute. The benches now name such a stop (ngspice was
 killed, most likely by the kernel for lack of memory) instead of only saying
 that ngspice failed, and CI runs seven simulations at a time, which leaves
 about 4.5 GB free.
+
+16. Phase gap at fast_hot moves from clock to clock (open)
+---------------------------------------------------------
+
+With matched VCM gates, the gap deck (fixed data pattern) held 1.58 ns to
+1.70 ns at the farthest cell at fast_hot, but the system runs read 1.33 ns to
+1.85 ns there (whole run of 0e4711a and the CI run of 6c802f2). Most clocks
+give the same gap, and the outliers do not follow the cell's own data. The
+likely cause, not yet confirmed, is the load of the 64 cells' latch gates on
+the phase lines, which changes with how many taps change at an edge. No fix
+is applied yet, and the miss stands in signoff/pending.
