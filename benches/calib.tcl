@@ -63,7 +63,7 @@ if {$mode eq "reset"} {
 append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
 append deck [bench::include benches/harness.sp]
 append deck ".option noinit klu\n.control\nset num_threads=1\n"
-set saves [list v(outp) v(outn) v(xdut.a) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)]
+set saves [list v(outp) v(outn) v(xdut.a) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh) v(rst_n) v(bs) v(cmp)]
 foreach {name terms} $sums {
     lappend saves {*}$terms
 }
@@ -74,7 +74,7 @@ foreach {name terms} $sums {
 }
 append deck "let rdrop = v(xdut.a) - v(outn)\n"
 append deck [bench::write_record $dir/record.txt \
-    {ip1 in1 ip2 in2 rdrop v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)}]
+    {ip1 in1 ip2 in2 rdrop v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh) v(rst_n) v(bs) v(cmp)}]
 append deck "quit\n.endc\n.end\n"
 
 bench::run_ngspice $dir calib $deck
@@ -85,6 +85,7 @@ bench::run_ngspice $dir calib $deck
 set record [measure::read_table $dir/record.txt]
 set times  [measure::column $record time]
 set vdd    [bench::env_number SIGNOFF_VDD]
+bench::judge_reversals [bench::logic_inputs $record $vdd]
 
 # DONE rises once for each search, the last time near the end of the record
 set done_seen [measure::crossings $times [measure::column $record v(done)] [expr {$vdd / 2}] rise]

@@ -71,19 +71,22 @@ proc settle_deck {body title mid dir variant} {
     return $deck
 }
 
-# The analog nodes and the delivering latches at the end of the settling run
-# become nodesets. Nodesets on every gate of the decode and phase logic as
-# well stopped Newton at slow_cold, and gmin stepping then lost the latches.
+# Every node voltage at the end of the settling run becomes a nodeset, so
+# that Newton starts from the settled circuit. Nodesets on the analog nodes
+# and the delivering latches alone left Newton to find the decode, phase and
+# trim logic from zero; at ff, 1.71 V and 0 C it failed, and gmin stepping
+# then moved part of the latches. CLKS drives CLK in the settling run only.
 proc write_nodesets {record path} {
     set written 0
     set channel [open $path w]
     puts $channel "* nodesets from the settling run, made by benches/noise.tcl"
-    set analog {^(outp|outn|xdut\.(a|b|vcm|vbp|vcp|vbn|vcn|ibtia|cmloop)|xdut\.(xtia|xbias)\..*|xdut\.xs1_[0-9]+\.(lx|d|dn)|xdut\.xcmp\.(q|qb))$}
     foreach name [lsort [dict keys $record]] {
-        if {![regexp $analog $name]} {
+        # node voltages only: no time, branch currents or device-internal nodes
+        if {$name eq "time" || $name eq "clks" || [string match *#* $name] || [string match i(* $name]} {
             continue
         }
-        puts $channel [format ".nodeset v(%s)=%.6g" $name [lindex [dict get $record $name] end]]
+        set node [expr {[regexp {^v\((.*)\)$} $name -> inner] ? $inner : $name}]
+        puts $channel [format ".nodeset v(%s)=%.10g" $node [lindex [dict get $record $name] end]]
         incr written
     }
     close $channel
@@ -99,7 +102,7 @@ foreach variant {fs mid} mid {0 1} {
         [settle_deck $body "esstilt noise bench settling, $variant" $mid $dir $variant]]
     set count [write_nodesets [measure::read_table [file join $dir settle_$variant.txt]] \
         [file join $dir nodeset_$variant.sp]]
-    if {$count < 150} {
+    if {$count < 1000} {
         error "noise: only $count nodes in the $variant settling record"
     }
 

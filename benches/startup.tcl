@@ -22,18 +22,19 @@ append deck [bench::reset_source [list 40e-6]]
 append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
 append deck [bench::include benches/harness.sp]
 append deck ".option noinit klu\n.control\nset num_threads=1\n"
-append deck "save v(outp) v(outn) v(xdut.xbias.fb)\n"
+append deck "save v(outp) v(outn) v(xdut.xbias.fb) v(rst_n) v(bs) v(cmp)\n"
 append deck "tran 1n $stop_time 0 200n\n"
 append deck "let vdiff = v(outp) - v(outn)\n"
 append deck "let vcm = (v(outp) + v(outn)) / 2\n"
 append deck "let vrref = v(xdut.xbias.fb)\n"
-append deck [bench::write_record $dir/record.txt {vdiff vcm vrref}]
+append deck [bench::write_record $dir/record.txt {vdiff vcm vrref v(rst_n) v(bs) v(cmp)}]
 append deck "quit\n.endc\n.end\n"
 
 bench::run_ngspice $dir startup $deck
 
 set record [measure::read_table $dir/record.txt]
 set times  [measure::column $record time]
+bench::judge_reversals [bench::logic_inputs $record [bench::env_number SIGNOFF_VDD]]
 set start  [expr {$stop_time - $final_span}]
 set latest 0.0
 foreach {name band} {vrref 0.01 vdiff 0.016 vcm 0.016} {

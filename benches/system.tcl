@@ -55,7 +55,7 @@ set vvp [bench::compile_logic $dir]
 
 set far1 "xdut.xs1_31"
 set far2 "xdut.xs2_31"
-set saves [list v(outp) v(outn) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)]
+set saves [list v(outp) v(outn) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh) v(rst_n) v(bs) v(cmp)]
 foreach cell [list $far1 $far2] {
     foreach node {gpa gpb gna gnb gpv gnv} {
         lappend saves v($cell.$node)
@@ -92,7 +92,7 @@ foreach handle $margins {
 }
 append deck "let vdiff = v(outp) - v(outn)\n"
 append deck "let idd = -i(vdd)\n"
-set vectors {vdiff idd v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh)}
+set vectors {vdiff idd v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh) v(rst_n) v(bs) v(cmp)}
 for {set index 0} {$index < [llength $margins]} {incr index} {
     lappend vectors margin$index
 }
@@ -116,6 +116,7 @@ set record [measure::read_table $dir/record.txt]
 set times  [measure::column $record time]
 set vdiff  [measure::column $record vdiff]
 set vdd    [bench::env_number SIGNOFF_VDD]
+bench::judge_reversals [bench::logic_inputs $record $vdd]
 
 set done_seen [lindex [measure::crossings $times [measure::column $record v(done)] [expr {$vdd / 2}] rise] 0]
 if {$done_seen eq "" || abs($done_seen - $done_time) > $period} {
@@ -155,10 +156,20 @@ set low [measure::window_min $times $columns $window_start $window_stop]
 bench::figure drain_margin_mv [expr {$low * 1e3}]
 
 # non-overlap at the switch gates of the farthest cell of each bench
+# A gap is read only where the run resolved it. Over most clock edges the
+# time step stays below 0.28 ns from the clock edge to the last switch gate,
+# but at some edges of a run at fast_hot ngspice took one step of 0.45 ns to
+# 0.73 ns over the whole clock ramp and phase edge, which placed the phase
+# edge up to 0.5 ns too early, before the clock could have caused it. The
+# gap deck (benches/phase_gap.sp) reads the gaps at TMAX 0.1 ns, and there
+# 0.2 ns read them at most 40 ps short. A gap counts when no step from the
+# clock edge before its turn-off to its turn-on exceeds 0.3 ns; the others
+# are counted and printed as gap_unresolved.
+set resolution 0.3e-9
 set gates [measure::read_table $dir/gates.txt]
 set gtimes [measure::column $gates time]
 set half [expr {$vdd / 2}]
-set all_gaps {}
+set pairs {}
 foreach cell [list $far1 $far2] {
     set data {}
     foreach node {gpa gpb} {
@@ -170,8 +181,25 @@ foreach cell [list $far1 $far2] {
     set idle [list \
         [list $gtimes [measure::column $gates v($cell.gpv)] $half fall] \
         [list $gtimes [measure::column $gates v($cell.gnv)] $half rise]]
-    lappend all_gaps {*}[measure::gaps $data $idle $done_time [expr {$period / 4}]]
-    lappend all_gaps {*}[measure::gaps $idle $data $done_time [expr {$period / 4}]]
+    lappend pairs {*}[measure::gap_pairs $data $idle $done_time [expr {$period / 4}]]
+    lappend pairs {*}[measure::gap_pairs $idle $data $done_time [expr {$period / 4}]]
+}
+set all_gaps {}
+set unresolved 0
+foreach pair $pairs {
+    lassign $pair off on
+    set edge [expr {$first_rise + floor(($off - $first_rise) / ($period / 2)) * ($period / 2)}]
+    # the step that lands on the edge itself does not count
+    if {[measure::max_step $gtimes [expr {$edge + 1e-12}] $on] > $resolution} {
+        incr unresolved
+    } else {
+        lappend all_gaps [expr {$on - $off}]
+    }
+}
+if {[llength $all_gaps] < [llength $pairs] / 2} {
+    error "system: only [llength $all_gaps] of [llength $pairs] gaps resolved by the time step"
 }
 bench::figure gap_min_ns [expr {[tcl::mathfunc::min {*}$all_gaps] * 1e9}]
 bench::figure gap_max_ns [expr {[tcl::mathfunc::max {*}$all_gaps] * 1e9}]
+bench::figure gap_count [llength $all_gaps]
+bench::figure gap_unresolved $unresolved

@@ -28,22 +28,25 @@ XSOURCEOUT     LBO          up       VDD          VDD  sky130_fd_pr__pfet_01v8_l
 * ----------------------------------------------------------------------------
 * P master and reference resistor
 * ----------------------------------------------------------------------------
-* 5 in series by 25 in parallel of the P generator unit, 9.4 uA
-* Each level is one device of 25 fingers of the W=4 unit. The models bin on
-* finger width, and one 100 um finger carries 22 % less per micron at tt.
-XPM0           masterp1     VBP      VDD          VDD  sky130_fd_pr__pfet_01v8     w=100   l=4    ad=29     as=29     pd=214.5   ps=214.5   nf=25
-XPM1           masterp2     VBP      masterp1     VDD  sky130_fd_pr__pfet_01v8     w=100   l=4    ad=29     as=29     pd=214.5   ps=214.5   nf=25
-XPM2           masterp3     VBP      masterp2     VDD  sky130_fd_pr__pfet_01v8     w=100   l=4    ad=29     as=29     pd=214.5   ps=214.5   nf=25
-XPM3           masterp4     VBP      masterp3     VDD  sky130_fd_pr__pfet_01v8     w=100   l=4    ad=29     as=29     pd=214.5   ps=214.5   nf=25
-XPM4           masterpdrain VBP      masterp4     VDD  sky130_fd_pr__pfet_01v8     w=100   l=4    ad=29     as=29     pd=214.5   ps=214.5   nf=25
+* 5 in series by 25 in parallel of the P generator unit, 10 uA
+* Each level is one device of 25 fingers. The models bin on finger width, and
+* one 100 um finger carries 22 % less per micron at tt. The five-high stack
+* carries 6 % less than the single generator unit at the same gate voltage,
+* so each finger is 4.31 um wide, in the unit's width bin (3 um to 5 um),
+* to hold each generator at 2 uA with I_REF at 10 uA. Within the bin the
+* current grows by about 0.8 % for each 1 % of width, so 4.25 um fell 1.15 %
+* short.
+XPM0           masterp1     VBP      VDD          VDD  sky130_fd_pr__pfet_01v8     w=107.75 l=4    ad=31.25  as=31.25  pd=230    ps=230    nf=25
+XPM1           masterp2     VBP      masterp1     VDD  sky130_fd_pr__pfet_01v8     w=107.75 l=4    ad=31.25  as=31.25  pd=230    ps=230    nf=25
+XPM2           masterp3     VBP      masterp2     VDD  sky130_fd_pr__pfet_01v8     w=107.75 l=4    ad=31.25  as=31.25  pd=230    ps=230    nf=25
+XPM3           masterp4     VBP      masterp3     VDD  sky130_fd_pr__pfet_01v8     w=107.75 l=4    ad=31.25  as=31.25  pd=230    ps=230    nf=25
+XPM4           masterpdrain VBP      masterp4     VDD  sky130_fd_pr__pfet_01v8     w=107.75 l=4    ad=31.25  as=31.25  pd=230    ps=230    nf=25
 
 * master cascode at the array current density, 5 units
 XPMC           FB           VCP      masterpdrain VDD  sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=42.9    ps=42.9    nf=5
 
-* R_REF of 17/2 units of R_F, 53.1 kOhm
-* The five-high stacks of the master carry 6 % less than the single
-* generator unit at the same gate voltage, so R_REF is raised by the same
-* factor to hold each generator at 2 uA. Every piece is the R_F unit.
+* R_REF of 8 units of R_F, 50 kOhm for I_REF = 10 uA
+* Every piece is the R_F unit, so the gain V_REF x R_F / R_REF tracks.
 XRREF0         FB           rref1    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 XRREF1         rref1        rref2    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 XRREF2         rref2        rref3    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
@@ -51,14 +54,12 @@ XRREF3         rref3        rref4    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 XRREF4         rref4        rref5    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 XRREF5         rref5        rref6    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 XRREF6         rref6        rref7    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
-XRREF7         rref7        rref8    VSS sky130_fd_pr__res_high_po_1p41 l=25.93
-XRREF8         rref8        VSS      VSS sky130_fd_pr__res_high_po_1p41 l=25.93
-XRREF9         rref8        VSS      VSS sky130_fd_pr__res_high_po_1p41 l=25.93
+XRREF7         rref7        VSS      VSS sky130_fd_pr__res_high_po_1p41 l=25.93
 
 * ----------------------------------------------------------------------------
 * N master
 * ----------------------------------------------------------------------------
-* N copy, 46 fingers a level for 184 % of the P master
+* N copy, 46 W=4 fingers a level, 1.73 times the P master or 17.3 uA
 XNC0           copy1        VBP      VDD          VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
 XNC1           copy2        VBP      copy1        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46
 XNC2           copy3        VBP      copy2        VDD  sky130_fd_pr__pfet_01v8     w=184   l=4    ad=53.36  as=53.36  pd=394.68  ps=394.68  nf=46

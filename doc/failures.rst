@@ -183,13 +183,68 @@ killed, most likely by the kernel for lack of memory) instead of only saying
 that ngspice failed, and CI runs seven simulations at a time, which leaves
 about 4.5 GB free.
 
-16. Phase gap at fast_hot moves from clock to clock (open)
----------------------------------------------------------
+16. Phase gap at fast_hot moved from clock to clock
+---------------------------------------------------
 
 With matched VCM gates, the gap deck (fixed data pattern) held 1.58 ns to
 1.70 ns at the farthest cell at fast_hot, but the system runs read 1.33 ns to
-1.85 ns there (whole run of 0e4711a and the CI run of 6c802f2). Most clocks
-give the same gap, and the outliers do not follow the cell's own data. The
-likely cause, not yet confirmed, is the load of the 64 cells' latch gates on
-the phase lines, which changes with how many taps change at an edge. No fix
-is applied yet, and the miss stands in signoff/pending.
+1.85 ns there (whole run of 0e4711a and the CI run of 6c802f2). The load of
+the latch gates on the phase lines was the first suspect, but a system slice
+at fast_hot (density 1/2, 40 switching clocks) that saved the phase lines,
+the clock and the far cells' latches showed the cause in the simulation, not
+in the circuit. At 16 of the 80 clock edges, all of them rising edges,
+ngspice took one step of 0.45 ns to 0.73 ns from the start of the clock ramp, over the whole ramp and the fall of
+the phase, and placed the phase edge up to 0.21 ns before the clock's midpoint,
+which the clock cannot cause. Every later edge of that clock moved with it. At
+the other edges no step exceeded 0.28 ns and the gap was 1.55 ns to 1.72 ns,
+clock after clock, whatever the data. The system bench now reads a gap only
+where no step from the clock edge to the gap's turn-on exceeds 0.3 ns, and
+prints the others as gap_unresolved.
+
+17. I_REF outside the noise bench's window at ff_res_high
+---------------------------------------------------------
+
+The noise bench accepts I_REF within 20% of 10 uA, as the architecture sets
+it, but the bias block ran at 9.4 uA: R_REF had been raised to 17/2 units of
+R_F to make up for the five-high master stacks, which carry 6% less than a
+single generator unit. With high resistors at 85 C, I_REF read 7.94 uA and
+the crossing gave no noise figure. R_REF is now 8 units (50 kOhm, 10 uA), and
+the master fingers are 4.31 um wide instead of 4 um, within the unit's width
+bin, so the generators still carry 2 uA. The calib bench's summed P current
+of bench 1 moved by -0.04%, +0.06% and -0.16% at tt, slow_cold and fast_hot
+against the old bias, and the noise bench reads I_REF from 8.43 uA
+(ff_res_high) to 11.95 uA (ss_res_low). A first try with 4.25 um fingers
+carried 1.15% too much, since within the bin the current grows by about 0.8%
+for each 1% of width.
+
+18. Noise operating point lost at ff, 1.71 V, 0 C
+-------------------------------------------------
+
+With nodesets on the analog nodes and the delivering latches only, Newton
+failed at the ff_cold crossing, and gmin stepping then moved part of the
+latches (OUTP - OUTN -0.42 V against 0.80 V). The bench now writes a nodeset
+for every node voltage of its settling run. The operating point then converges
+directly, with no gmin stepping, at tt, slow_cold, fast_hot and at the ss_hot,
+ff_cold and ff_hot_low crossings.
+
+19. Calibration runs stopped on the Icarus shim's time reversal
+---------------------------------------------------------------
+
+ngspice's Icarus shim prints "Error: time reversal" when the circuit steps
+back behind the logic after a rejected time step, and the bench stopped on
+that line, so the calib bench at ff_res_high and 5 of the 20 samples at
+fast_hot gave no figure. The shim holds the logic until the circuit catches
+up, so the run is sound when no input of the logic, its clock included, changed
+while the circuit was behind it. ``bench::run_ngspice`` now collects these
+lines, any other error line still stops the bench, and a bench can print no
+figure until ``bench::judge_reversals`` has checked RST_N, BS, CMP and the
+clock for each step back (tests/bench_test.tcl).
+
+20. The system bench spent half a minute a call finding the drain pairs
+-----------------------------------------------------------------------
+
+``bench::pair_devices`` cut the generator array out of the netlist with a
+regular expression whose nested repeats backtracked over the netlist of 1,759
+lines with the extracted array: 28 s a call and four calls a system run, so
+about 1,000 s of CPU over the nine system runs of CI. It now finds the subcircuit's first and last lines by plain
+search, in 24 ms a call, and gives the same devices.

@@ -10,6 +10,10 @@ namespace eval bench {
     variable period     500e-9
     variable first_rise 250e-9
     variable release    30e-6
+
+    # Times at which ngspice's Icarus shim found the logic ahead of the
+    # circuit, from the last ngspice run, not yet judged by the bench
+    variable unjudged {}
 }
 
 # Time of rising edge n after the release of RST_N at release
@@ -94,11 +98,19 @@ proc bench::pair_devices {k} {
     set channel [open [env_path SIGNOFF_NETLIST] r]
     set netlist [string tolower [read $channel]]
     close $channel
-    if {![regexp {\n\.subckt\s+gen_array\s[^\n]*(?:\n\+[^\n]*)*((?:\n[^\n]*)*?)\n\.ends} $netlist -> body]} {
+    # continuation lines joined, so that each card is one line; the body is
+    # cut out by plain search, which takes milliseconds where a regular
+    # expression over the extracted array took half a minute
+    set lines [split [string map [list "\n+" " "] $netlist] \n]
+    set first [lsearch -regexp $lines {^\.subckt\s+gen_array\s}]
+    if {$first < 0} {
         error "bench: no gen_array subcircuit in the netlist"
     }
-    # continuation lines joined, so that each device is one line
-    set body [string map [list "\n+" " "] $body]
+    set last [lsearch -regexp -start $first $lines {^\.ends}]
+    if {$last < 0} {
+        error "bench: the gen_array subcircuit of the netlist has no end"
+    }
+    set body [join [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] \n]
     set found {}
     foreach {gate pair} [list vbp [list sp$k vdd] vcp [list p$k sp$k] vcn [list n$k sn$k] vbn [list sn$k vss]] {
         set match {}
@@ -230,12 +242,74 @@ proc bench::run_ngspice {dir name deck} {
         }
         error "bench: ngspice failed on $path, see $log"
     }
+    # The Icarus shim prints this line when the circuit steps back after the
+    # logic has run ahead. The shim then holds the logic until the circuit
+    # has caught up, so the run goes on, but the bench must judge each such
+    # step (bench::judge_reversals) before it may print a figure.
+    variable unjudged
+    set shim {^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$}
+    set unjudged {}
+    foreach {line ahead back} [regexp -all -inline -line $shim $text] {
+        lappend unjudged [list $ahead $back]
+    }
+    set checked [regsub -all -line $shim $text ""]
     foreach pattern {{\merror\M} {timestep too small} {simulation interrupted}} {
-        if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
+        if {[regexp -nocase -line "^.*$pattern.*$" $checked line]} {
             error "bench: ngspice reported '$line' in $log"
         }
     }
     return $text
+}
+
+# Judges the steps back of the last run. While the circuit steps back from
+# the logic's time to an earlier one, the shim holds the logic, so an input
+# that changes in between reaches it late, and the outputs that the logic
+# made at its own time may reach the circuit early by up to the difference.
+# A step back is harmless when no input of the logic changes in between, the
+# digital clock included. Its clock has an edge every half period, so outputs
+# made at an edge then come at most that early, within the half period before
+# it: there the latches of the bench that the edge sends idle are still
+# opaque, and a step of TRIM or CMPCLK only starts earlier by that much. inputs holds the times
+# at which RST_N, BS and CMP cross half the supply in the record.
+proc bench::judge_reversals {inputs} {
+    variable unjudged
+    variable period
+    variable first_rise
+    foreach step $unjudged {
+        lassign $step ahead back
+        set early [expr {$ahead - $back}]
+        if {$early <= 0} {
+            error "bench: the shim reported a step back from $ahead s to $back s, which is no step back"
+        }
+        # the digital clock has an edge every half period from first_rise on
+        set edge [expr {$first_rise + ceil(($back - $first_rise) / ($period / 2)) * ($period / 2)}]
+        # within the shim's tick of 1 ps of either end counts as at that end
+        if {$edge > $back + 1e-12 && $edge < $ahead - 1e-12} {
+            error "bench: the logic's clock edge at $edge s fell between the circuit's $back s and the logic's $ahead s"
+        }
+        foreach time $inputs {
+            if {$time > $back + 1e-12 && $time < $ahead - 1e-12} {
+                error "bench: an input of the logic changed at $time s, between the circuit's $back s and the logic's $ahead s"
+            }
+        }
+        puts [format "bench: the circuit stepped back from %.4f us to %.4f us behind the logic; no input of the logic changed between, and its outputs came at most %.1f ns early" \
+            [expr {$ahead * 1e6}] [expr {$back * 1e6}] [expr {$early * 1e9}]]
+    }
+    set count [llength $unjudged]
+    set unjudged {}
+    return $count
+}
+
+# Times at which the logic's inputs RST_N, BS and CMP cross its threshold
+proc bench::logic_inputs {record vdd} {
+    set times [measure::column $record time]
+    set result {}
+    foreach node {v(rst_n) v(bs) v(cmp)} {
+        foreach direction {rise fall} {
+            lappend result {*}[measure::crossings $times [measure::column $record $node] [expr {$vdd / 2}] $direction]
+        }
+    }
+    return $result
 }
 
 proc bench::cpu_seconds {log} {
@@ -265,6 +339,10 @@ proc bench::trim_code {record vdd} {
 }
 
 proc bench::figure {name value} {
+    variable unjudged
+    if {[llength $unjudged]} {
+        error "bench: the logic ran ahead of the circuit [llength $unjudged] times in the last run and the bench has not judged it"
+    }
     if {![string is double -strict $value]} {
         error "bench: figure $name is '$value', not a number"
     }

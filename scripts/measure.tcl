@@ -197,6 +197,14 @@ proc measure::crossings {times values level direction} {
 # the time between them. A negative gap is an overlap. A turn-on with no
 # turn-off within reach, as at the release of calibration, is no transition.
 proc measure::gaps {from_group to_group start reach} {
+    return [lmap pair [gap_pairs $from_group $to_group $start $reach] {
+        lassign $pair off on
+        expr {$on - $off}
+    }]
+}
+
+# As measure::gaps, but each gap as its pair of times {turn-off turn-on}
+proc measure::gap_pairs {from_group to_group start reach} {
     set offs {}
     foreach signal $from_group {
         lassign $signal times values level on
@@ -219,13 +227,32 @@ proc measure::gaps {from_group to_group start reach} {
             }
         }
         if {$nearest ne ""} {
-            lappend result [expr {$on - $nearest}]
+            lappend result [list $nearest $on]
         }
     }
     if {[llength $result] == 0} {
         error "measure: no switch transition found after $start"
     }
     return $result
+}
+
+# Largest time step of a record over from to to, counting the steps that
+# reach into the span from outside it
+proc measure::max_step {times from to} {
+    set largest 0.0
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 <= $from} {
+            continue
+        }
+        if {$t0 > $to} {
+            break
+        }
+        set largest [expr {max($largest, $t1 - $t0)}]
+    }
+    return $largest
 }
 
 # ----------------------------------------------------------------------------

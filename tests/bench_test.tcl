@@ -31,6 +31,43 @@ runner::case error_line_fails {
     runner::true $status "an ngspice error passed"
 }
 
+# The Icarus shim's line for a step back of the circuit behind the logic,
+# here 48 ns before the clock edge at 45.75 us
+set shim "shell echo \"Error: time reversal (4.575e-05->4.5702e-05) in Icarus Shim VPI!\"\n"
+
+runner::case shim_step_back_needs_judging {
+    bench::run_ngspice $dir shim "$divider.control\n${shim}op\n.endc\n.end\n"
+    runner::true [catch {bench::figure level 1.0}] "a figure was printed with an unjudged step back"
+    runner::true [expr {[bench::judge_reversals {45.0e-6 45.76e-6}] == 1}] "the step back was not counted"
+    runner::true [expr {![catch {bench::figure level 1.0}]}] "no figure after the judgment"
+}
+
+runner::case shim_step_back_over_an_input_fails {
+    bench::run_ngspice $dir shim "$divider.control\n${shim}op\n.endc\n.end\n"
+    runner::true [catch {bench::judge_reversals {45.72e-6}} message] "an input inside the step back passed"
+    runner::true [regexp {input of the logic changed} $message] "wrong refusal: $message"
+}
+
+runner::case shim_step_back_over_a_clock_edge_fails {
+    set back "shell echo \"Error: time reversal (4.576e-05->4.5702e-05) in Icarus Shim VPI!\"\n"
+    bench::run_ngspice $dir shim "$divider.control\n${back}op\n.endc\n.end\n"
+    runner::true [catch {bench::judge_reversals {}} message] "a clock edge inside the step back passed"
+    runner::true [regexp {clock edge} $message] "wrong refusal: $message"
+}
+
+runner::case shim_step_back_over_an_earlier_edge_fails {
+    set back "shell echo \"Error: time reversal (4.575e-05->4.545e-05) in Icarus Shim VPI!\"\n"
+    bench::run_ngspice $dir shim "$divider.control\n${back}op\n.endc\n.end\n"
+    runner::true [catch {bench::judge_reversals {}} message] "a step back over the edge at 45.5 us passed"
+    runner::true [regexp {clock edge} $message] "wrong refusal: $message"
+}
+
+runner::case shim_step_back_within_a_half_period_passes {
+    set back "shell echo \"Error: time reversal (6.1749999e-05->6.159889826e-05) in Icarus Shim VPI!\"\n"
+    bench::run_ngspice $dir shim "$divider.control\n${back}op\n.endc\n.end\n"
+    runner::true [expr {[bench::judge_reversals {61.0e-6 62.0e-6}] == 1}] "a step back of 151 ns with no input inside failed"
+}
+
 runner::case missing_cpu_time_fails {
     runner::true [catch {bench::cpu_seconds "no time here"}] "a log without CPU time gave a figure"
 }

@@ -114,6 +114,24 @@ runner::case gaps_none_fails {
         [list [list $times {0 0 0} 0.5 rise]] 0 1} "no switch transition"
 }
 
+runner::case gap_pairs_give_times {
+    set times {0 1 2 3 4 5}
+    set data [list [list $times {0 0 1 1 0 0} 0.5 rise]]
+    set idle [list [list $times {1 0 0 0 0 1} 0.5 rise]]
+    set pairs [measure::gap_pairs $data $idle 0 2]
+    runner::true [expr {[llength $pairs] == 1}] "pairs $pairs, expected one"
+    lassign [lindex $pairs 0] off on
+    runner::near $off 3.5 1e-12
+    runner::near $on 4.5 1e-12
+}
+
+runner::case max_step_counts_steps_into_the_span {
+    set times {0 1 1.5 4 4.1 6}
+    runner::near [measure::max_step $times 1.2 2] 2.5 1e-12
+    runner::near [measure::max_step $times 4.05 4.08] 0.1 1e-12
+    runner::near [measure::max_step $times 0 6] 2.5 1e-12
+}
+
 runner::case gaps_out_of_reach_skipped {
     set times {0 1 2 3 4 5 6}
     set data [list [list $times {1 1 0 0 0 0 0} 0.5 rise]]
