@@ -236,23 +236,23 @@ proc measure::gap_pairs {from_group to_group start reach} {
     return $result
 }
 
-# Largest time step of a record over from to to, counting the steps that
-# reach into the span from outside it
-proc measure::max_step {times from to} {
-    set largest 0.0
-    set count [llength $times]
-    for {set index 1} {$index < $count} {incr index} {
-        set t0 [lindex $times [expr {$index - 1}]]
-        set t1 [lindex $times $index]
-        if {$t1 <= $from} {
-            continue
-        }
-        if {$t0 > $to} {
-            break
-        }
-        set largest [expr {max($largest, $t1 - $t0)}]
+# Length of the time step of a record that holds the time t, the step from
+# t0 to t1 with t0 < t <= t1
+proc measure::step_at {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 1 || $t <= [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the record"
     }
-    return $largest
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {[lindex $times $high] - [lindex $times $low]}]
 }
 
 # ----------------------------------------------------------------------------

@@ -125,11 +125,13 @@ runner::case gap_pairs_give_times {
     runner::near $on 4.5 1e-12
 }
 
-runner::case max_step_counts_steps_into_the_span {
+runner::case step_at_finds_the_step_holding_a_time {
     set times {0 1 1.5 4 4.1 6}
-    runner::near [measure::max_step $times 1.2 2] 2.5 1e-12
-    runner::near [measure::max_step $times 4.05 4.08] 0.1 1e-12
-    runner::near [measure::max_step $times 0 6] 2.5 1e-12
+    runner::near [measure::step_at $times 1.2] 0.5 1e-12
+    runner::near [measure::step_at $times 4] 2.5 1e-12
+    runner::near [measure::step_at $times 4.05] 0.1 1e-12
+    runner::near [measure::step_at $times 6] 1.9 1e-12
+    runner::true [catch {measure::step_at $times 0}] "a time at the record's start has no step"
 }
 
 runner::case gaps_out_of_reach_skipped {
