@@ -269,9 +269,9 @@ current at tt.
    * - bias
      - V-I converter and cascoded mirrors
      - pfet_01v8_lvt amplifier that drives the P master gate directly, P master
-       of 5 x 25 generator units (125 unit areas), R_REF of 17/2 units of R_F
-       (53.1 kOhm), N master of 23 separate W=4 L=19.9 devices in the N unit's
-       model bin
+       of 5 x 25 fingers of W=4.31 L=4 in the generator unit's model bin
+       (134 unit areas), R_REF of 8 units of R_F (50 kOhm, I_REF 10 uA), N
+       master of 23 separate W=4 L=19.9 devices in the N unit's model bin
    * - trim_dac
      - 5-bit binary N-side trim and half-step unit
      - series stacks of the P generator unit, steered between the N master and

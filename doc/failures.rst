@@ -197,9 +197,20 @@ ngspice took one step of 0.45 ns to 0.73 ns from the start of the clock ramp, ov
 the phase, and placed the phase edge up to 0.21 ns before the clock's midpoint,
 which the clock cannot cause. Every later edge of that clock moved with it. At
 the other edges no step exceeded 0.28 ns and the gap was 1.55 ns to 1.72 ns,
-clock after clock, whatever the data. The system bench now reads a gap only
-where no step from the clock edge to the gap's turn-on exceeds 0.3 ns, and
-prints the others as gap_unresolved.
+clock after clock, whatever the data. A first fix read a gap only where no
+step from the clock edge to the gap's turn-on exceeded 0.3 ns; ``make
+crossings`` of fa5c32c showed it wrong at the slow corners, where the far
+gates ramp slowly and steps of 0.4 ns to 0.7 ns hold them, so the run at ss,
+0 C, 1.71 V with low passives stopped with fewer than half its gaps read. The
+fix at the cause: the analog clock's ramps have a corner every 0.25 ns, and
+ngspice steps to each corner, so no step spans a clock edge. In 20-clock
+system slices at density 4 (b6b544f's clock) the steps that hold the gaps'
+edges were at most 0.2 ns at fast_hot, and every gap read 1.57 ns to 1.83 ns
+there, 2.15 ns to 2.77 ns at slow_cold and 1.74 ns to 2.02 ns at ss, 0 C,
+1.71 V with low passives. The slices had 5,208, 5,306 and 5,124 time points
+against 4,462, 4,635 and 4,503 with the plain pulse, and 293 s, 305 s and
+289 s of CPU against 263 s, 300 s and 274 s. No whole system run has used
+this clock yet.
 
 17. I_REF outside the noise bench's window at ff_res_high
 ---------------------------------------------------------

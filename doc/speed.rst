@@ -161,3 +161,13 @@ run with the extraction ran nine side by side, which left under 0.5 GB free,
 and the kernel stopped three of them (doc/failures.rst, entry 15). With seven
 at a time the machine used 18.5 GB of 23 GB and kept 5.5 GB free throughout
 (sampled every 15 s), so CI and ``make crossings`` run seven at a time.
+
+5. Clock ramps with corners
+---------------------------
+
+The analog clock's ramps now have a corner every 0.25 ns (doc/failures.rst,
+entry 16). In 20-clock system slices at density 4 that cost about 37 more
+time points a switching clock, and 30 s more CPU at fast_hot (293 s against
+263 s), 5 s at slow_cold and 14 s at ss, 0 C, 1.71 V with low passives. The
+CPU of a whole CI run with it has not been measured. The clean-clone CI run
+of e88f7fb passed in 4,473 s of wall time; its CPU was not recorded.
