@@ -156,10 +156,11 @@ set low [measure::window_min $times $columns $window_start $window_stop]
 bench::figure drain_margin_mv [expr {$low * 1e3}]
 
 # non-overlap at the switch gates of the farthest cell of each bench
-# The clock's ramps have corners every 0.25 ns (bench::clock_source), so the
-# steps that hold the phase edges stay short where the edges are fast; at the
-# slow corners the far gates ramp slowly and steps of up to 0.7 ns hold them.
-# gap_step_ns is the longest step that holds a gap's turn-off or turn-on.
+# Every gap at the two far cells after the search is read. The time step is
+# the simulator's own: at some edges it holds a switch gate's crossing in one
+# step of up to 0.75 ns, which moves the crossing read by interpolation, so
+# gap_step_ns prints the longest step that holds a gap's turn-off or turn-on
+# beside the gaps (benches/phase_gap.sp reads them at a 0.1 ns step limit).
 set gates [measure::read_table $dir/gates.txt]
 set gtimes [measure::column $gates time]
 set half [expr {$vdd / 2}]

@@ -54,16 +54,14 @@ together.
 2. Results
 ----------
 
-The figures below come from one run of scripts/crossings.tcl with the array
-extracted, made on 22 December 2026, and every block other than gen_array is a
-schematic. The calibration samples and the comparator ran as separate
-``signoff sim`` calls with the same arguments as the script, so that they
-could share the machine with the rest. The bias-line wire loads of
-circuits/esstilt.sp went from 0.5 pF to 0.2 pF (commit 58efde4) while the run
-was under way: the system runs and the noise runs at ss_hot, ff_cold and
-ff_hot_low simulated 0.5 pF, and every run started later (the other noise
-runs, calib, startup and the calibration samples) simulated 0.2 pF. The noise
-bench at the three corners gave the same figures with both loads.
+The figures below come from one run of scripts/crossings.tcl (``make
+crossings``) of commit c774d7b with the array extracted, made on 22 December
+2026; every block other than gen_array is a schematic. Beside it, one
+``signoff sim`` call ran the system bench at density 1/2 at fast_hot and
+slow_cold. The system runs of that commit took the analog clock with a corner
+every 0.25 ns on each ramp, which the next commit took back for its cost
+(doc/failures.rst, entry 16); the other benches of the table hold CLK low or
+have no clock, so that change does not touch them.
 
 .. list-table::
    :header-rows: 1
@@ -93,17 +91,23 @@ bench at the three corners gave the same figures with both loads.
      - 63, 64
      - 44, 45
    * - noise, full scale and midscale (uV rms)
-     - 57.2, 18.2
-     - no value (see below)
-     - 57.0, 16.7
-     - 49.6, 16.6
-     - no value (see below)
+     - 56.6, 18.2
+     - 51.6, 16.3
+     - 56.5, 16.7
+     - 49.1, 16.6
+     - 58.6, 18.0
+   * - noise, I_REF in the operating point (uA)
+     - 8.57
+     - 11.75
+     - 11.25
+     - 11.95
+     - 8.43
    * - calib, pre-trim, residue (%), code
-     - 1.072, 0.208, 13.5
+     - 1.077, 0.203, 13.5
      - 0.572, 0.817, 15.5
-     - 0.174, 0.065, 15.5
+     - 0.178, 0.061, 15.5
      - 0.446, 0.197, 16.5
-     - no value (see below)
+     - 1.151, 0.108, 13.5
    * - tia_loop, differential and CMFB margin (deg)
      - 97.4, 79.1
      - 92.1, 71.7
@@ -111,38 +115,72 @@ bench at the three corners gave the same figures with both loads.
      - 88.2, 72.4
      - 102.0, 79.5
    * - bias_loop margin (deg)
-     - 72.1
-     - 70.9
-     - 74.8
-     - 71.4
-     - 71.6
+     - 72.5
+     - 71.1
+     - 75.1
+     - 71.7
+     - 71.8
    * - startup (us)
-     - 11.7
+     - 11.8
      - 11.3
      - 11.5
      - 12.2
-     - 10.8
+     - 10.9
    * - comparator offset sigma, 30 samples (mV)
      - 1.10
      - 1.06
      - 1.10
      - 1.03
      - 1.14
-   * - system at 1/2, DC error (% FS)
+   * - system at 1/2: DC error (% FS), code, supply (mA)
      -
      -
-     - 0.0056, gap 1.54 to 2.02 ns, drain margin 106 mV
-     - 0.0019, gap 1.77 to 2.25 ns, drain margin 110 mV
+     - 0.0038, 15.5, 0.637
+     - 0.0017, 16.5, 0.654
+     -
+   * - system at 1/2: gap (ns), longest step over a gap edge (ns), drain margin (mV)
+     -
+     -
+     - 1.54 to 1.87, 0.77, 105.6
+     - 1.69 to 2.07, 0.74, 109.5
      -
 
-The latch and gap decks at the three corners gave the same writes, with gaps
-of 2.01 ns to 2.19 ns at tt, 2.67 ns to 2.88 ns at slow_cold and 1.58 ns to
-1.70 ns at fast_hot.
+Each system run read 1,346 gaps at the two far cells and took 2,931 s
+(ff_hot_low) and 2,988 s (ss_res_low) of ngspice CPU. The latch and gap decks
+at the three corners gave the same writes, with gaps of 2.01 ns to 2.19 ns at
+tt, 2.67 ns to 2.87 ns at slow_cold and 1.58 ns to 1.70 ns at fast_hot. The
+system runs at density 1/2 beside them gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC error (% FS)
+     - Code
+     - Supply (mA)
+     - Gap (ns)
+     - Longest step over a gap edge (ns)
+     - Drain margin (mV)
+     - CPU (s)
+   * - fast_hot
+     - 0.0038
+     - 15.5
+     - 0.656
+     - 1.40 to 1.83
+     - 0.75
+     - 109.2
+     - 2,886
+   * - slow_cold
+     - 0.026
+     - 15.5
+     - 0.498
+     - 2.15 to 2.81
+     - 0.67
+     - 91.1
+     - 3,098
 
 The calibration's 20 mismatch samples (fixed seeds, the kit's mismatch) gave
-the codes and residues below. At fast_hot 5 of the 20 samples (1, 4, 6, 15 and
-17) stopped on the Icarus shim's time reversal described in section 3 and gave
-no figure.
+the codes and residues below.
 
 .. list-table::
    :header-rows: 1
@@ -150,34 +188,38 @@ no figure.
    * - Corner
      - Samples with a figure
      - Final codes
+     - Pre-trim imbalance (%)
      - Worst residue (%)
    * - slow_cold
      - 20
      - 14.5 to 16.5
-     - 0.940
+     - 0.059 to 0.546
+     - 0.962
    * - fast_hot
-     - 15
-     - 14.5 to 16.5
-     - 0.668
+     - 20
+     - 13.5 to 16.5
+     - 0.044 to 0.682
+     - 1.145 (sample 13)
+
+The nominal runs of the same call gave code 15.5 at both corners, with
+residues of 0.385% at slow_cold and 0.076% at fast_hot.
 
 3. Misses
 ---------
 
-Three benches gave no figure at a crossing, and five calibration samples gave
-none at fast_hot. Each stands in signoff/pending.
+Every bench gave a figure at every crossing, and every figure of the
+crossings meets its limit. The one miss of these runs is at a locked corner:
+the smallest phase gap that the system run reads at fast_hot, 1.40 ns against
+the design review's 1.5 ns, where one time step of up to 0.75 ns holds a far
+gate's crossing. The gap deck, at a 0.1 ns step limit, reads 1.58 ns there.
+It stands unmet in signoff/pending after three attempts (doc/failures.rst,
+entry 16).
 
-- noise at ff_cold: the settling run left every delivering latch at its tap
-  and the output at 0.80 V, but Newton failed from its nodesets in the noise
-  run, gmin stepping then moved part of the latches, and the bench's own
-  check refused the point (OUTP - OUTN -0.42 V against a target of 0.68 V).
-  The figure is missing, not wrong.
-- noise at ff_res_high: the operating point was the intended one (0.7949 V
-  against 0.7949 V), but I_REF was 7.94 uA, outside the 8 uA to 12 uA that
-  the bench accepts. High resistors at 85 C take R_REF beyond the 20% window
-  of the check.
-- calib at ff_res_high: ngspice's Icarus shim reported a time reversal at
-  45.7 us and 61.7 us (a rejected time step after the logic had advanced),
-  and the bench stops on any ngspice error line. The same error stopped
-  samples 1, 4, 6, 15 and 17 of the calibration at fast_hot, each at 45.7 us,
-  the end of the first trial slot. The runs at the three corners and the 20
-  samples at tt in the whole sign-off did not meet it.
+The earlier run of ``make crossings`` (commit fa5c32c, cut off with the
+machine before its calibration samples at slow_cold had finished) gave the same
+figures for the decks and the short benches to the digits given here, and
+its system runs read the gaps under an earlier rule that stopped
+the run at ss, 0 C, 1.71 V with low passives. The run before that (commit
+58efde4) gave no figure for noise at ff_cold and ff_res_high, nor for calib at
+ff_res_high, and 5 of the 20 samples at fast_hot stopped on the Icarus shim's
+time reversal; entries 17 to 19 of doc/failures.rst give the causes and fixes.

@@ -182,11 +182,13 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        value.
      - high
      - *noise* settles the circuit at its own corner in the same run and
-       takes the nodesets of the analog nodes and the latches from it. The
-       nodeset files and their script are gone (doc/failures.rst, entry 13).
+       sets a nodeset on every node voltage of that settling run, so the
+       operating point converges with no gmin stepping. The nodeset files and
+       their script are gone (doc/failures.rst, entries 13 and 18).
      - *noise* at every corner (*whole run*): 53.8, 52.8 and 56.2 uV rms at
        full scale at tt, slow_cold and fast_hot, each after its own settling
-       run.
+       run; at all five crossings as well (*crossings*), 49.1 to 58.6 uV
+       rms.
    * - B3
      - The data switches took their gates through a decode gate and the VCM
        switches took the phase lines directly, so each cell saw the gap
@@ -202,12 +204,14 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        2.0 ns and 1.7 ns, and the drain moves 64 mV and 53 mV.
      - benches/phase_gap.sp with 64 steer cells and the line wires, at every
        corner and crossing (*crossings*): the window holds everywhere, 1.58 ns
-       to 1.70 ns at fast_hot and 2.67 ns to 2.88 ns at slow_cold. *system*
-       prints gap_min_ns and gap_max_ns (*whole run*): tt 1.72 ns to 2.34 ns and slow_cold 2.18 ns to 2.98 ns hold, fast_hot
-       gives 1.37 ns to 1.85 ns. In the system run the gap moves by up to
-       0.4 ns from clock to clock whatever the cell's own data, which the fixed
-       pattern of the gap deck does not show. The fast_hot miss stands in
-       signoff/pending (second attempt).
+       to 1.70 ns at fast_hot and 2.67 ns to 2.87 ns at slow_cold. *system*
+       reads every gap at the two far cells and prints gap_min_ns,
+       gap_max_ns and gap_step_ns, the longest time step over a gap edge.
+       Whole runs read 1.33 ns at fast_hot (CI of 6c802f2) and 1.40 ns with
+       the clock ramps of the third attempt (``signoff sim`` of c774d7b at
+       density 1/2, longest step 0.75 ns), while tt, slow_cold and the two
+       system crossings hold the window. The fast_hot reading stands unmet
+       in signoff/pending after three attempts (doc/failures.rst, entry 16).
    * - B4
      - The noise bench checked full scale against 0.8 V within 16 mV, which a
        pre-trim imbalance of 4% moves out of the band, so a good die could
@@ -265,6 +269,7 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        model bin (doc/failures.rst, entry 14).
      - *calib* at every corner (*whole run*): final code 15.5 at all three corners, pre-trim imbalance 0.060%, 0.111% and
        0.161%, residue 0.315%, 0.383% and 0.080%. ``make crossings``
-       ran the 20 mismatch samples at slow_cold and fast_hot as well: final
-       codes 14.5 to 16.5, worst residue 0.940% and 0.668%, with 5 samples at
-       fast_hot stopped by the Icarus shim (doc/crossings.rst).
+       (commit c774d7b, bias at 10 uA) ran the 20 mismatch samples at
+       slow_cold and fast_hot as well: every sample gave a figure, final codes
+       14.5 to 16.5 and 13.5 to 16.5, worst residue 0.962% and 1.145%
+       (doc/crossings.rst).

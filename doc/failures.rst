@@ -201,16 +201,24 @@ clock after clock, whatever the data. A first fix read a gap only where no
 step from the clock edge to the gap's turn-on exceeded 0.3 ns; ``make
 crossings`` of fa5c32c showed it wrong at the slow corners, where the far
 gates ramp slowly and steps of 0.4 ns to 0.7 ns hold them, so the run at ss,
-0 C, 1.71 V with low passives stopped with fewer than half its gaps read. The
-fix at the cause: the analog clock's ramps have a corner every 0.25 ns, and
-ngspice steps to each corner, so no step spans a clock edge. In 20-clock
-system slices at density 4 (b6b544f's clock) the steps that hold the gaps'
+0 C, 1.71 V with low passives stopped with fewer than half its gaps read. A
+third attempt went at the cause: the analog clock's ramps had a corner every
+0.25 ns, and ngspice steps to each corner, so no step spanned a clock edge. In 20-clock
+system slices at density 4 (b6b544f's clock) the steps that held the gaps'
 edges were at most 0.2 ns at fast_hot, and every gap read 1.57 ns to 1.83 ns
 there, 2.15 ns to 2.77 ns at slow_cold and 1.74 ns to 2.02 ns at ss, 0 C,
 1.71 V with low passives. The slices had 5,208, 5,306 and 5,124 time points
 against 4,462, 4,635 and 4,503 with the plain pulse, and 293 s, 305 s and
-289 s of CPU against 263 s, 300 s and 274 s. No whole system run has used
-this clock yet.
+289 s of CPU against 263 s, 300 s and 274 s. The whole system runs with it
+(``signoff sim`` of c774d7b at density 4) did not bear the slices out: the
+smallest gap at fast_hot read 1.40 ns, and at some edges one step of up to
+0.75 ns, after the end of the clock ramp, still held a far gate's crossing
+(which of the gaps those steps held was not read out), and each
+run took 1.6 to 2.7 times the CPU of a run with the plain clock (2,885 s at
+fast_hot, 3,098 s at slow_cold). This was the third attempt at the gap, so the
+gap stands unmet in signoff/pending with its figures, and the plain clock is
+back. The gap deck, at a 0.1 ns step limit, holds 1.58 ns to 1.70 ns at
+fast_hot.
 
 17. I_REF outside the noise bench's window at ff_res_high
 ---------------------------------------------------------

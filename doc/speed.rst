@@ -165,9 +165,18 @@ at a time the machine used 18.5 GB of 23 GB and kept 5.5 GB free throughout
 5. Clock ramps with corners
 ---------------------------
 
-The analog clock's ramps now have a corner every 0.25 ns (doc/failures.rst,
-entry 16). In 20-clock system slices at density 4 that cost about 37 more
-time points a switching clock, and 30 s more CPU at fast_hot (293 s against
-263 s), 5 s at slow_cold and 14 s at ss, 0 C, 1.71 V with low passives. The
-CPU of a whole CI run with it has not been measured. The clean-clone CI run
-of e88f7fb passed in 4,473 s of wall time; its CPU was not recorded.
+For one commit (b6b544f to c774d7b) the analog clock's ramps had a corner
+every 0.25 ns (doc/failures.rst, entry 16). In 20-clock system slices at
+density 4 that cost about 37 more time points a switching clock, and 30 s
+more CPU at fast_hot (293 s against 263 s), 5 s at slow_cold and 14 s at ss,
+0 C, 1.71 V with low passives. Whole runs cost far more. ``signoff sim`` of
+c774d7b at density 4, four runs beside ``make crossings`` (seven simulations
+on the machine), gave 2,885 s at fast_hot, 3,098 s at slow_cold, 2,931 s at
+ff, 1.71 V, 85 C with low passives and 2,988 s at ss, 0 C, 1.71 V with low
+passives, against 1,621 s and 1,976 s at fast_hot and slow_cold in the whole
+run of 0e4711a and 1,090 s at ff, 1.71 V, 85 C in ``make crossings`` of
+fa5c32c, all with the plain clock. At that cost a system run at slow_cold
+comes near the 60-minute time-out of the bench, and the gap was still read
+short at fast_hot, so the plain clock is back. The landing CI run of c774d7b
+passed in 3,792 s of wall time on the machine that ran it; its CPU and its
+figures were not kept.

@@ -182,26 +182,19 @@ proc bench::stream_source {levels first_rise period stop} {
 }
 
 # Analog CLK, aligned with the logic's clock, from the first rising edge at or
-# after start on. An empty start holds CLK low. Each 1 ns ramp has corners
-# every 0.25 ns, and ngspice steps to each corner, so no time step spans a
-# clock ramp. With a plain pulse, ngspice took one step of 0.45 ns to 0.73 ns
-# over the ramp and the phase edges at some edges of a run at fast_hot.
+# after start on. An empty start holds CLK low. A plain pulse: a ramp with a
+# corner every 0.25 ns kept the time step short over the clock ramps, but cost
+# whole system runs 1.6 to 2.7 times the CPU and still left steps of 0.75 ns
+# over some phase edges (doc/failures.rst, entry 16).
 proc bench::clock_source {start first_rise period} {
     if {$start eq ""} {
         return "VCLK CLKS 0 0\n"
     }
     set cycles [expr {int(ceil(($start - $first_rise) / $period - 1e-9))}]
     set delay [expr {$first_rise + max($cycles, 0) * $period}]
-    set half [expr {$period / 2 * 1e9}]
-    set points {}
-    foreach fraction {0 0.25 0.5 0.75 1} {
-        lappend points [format %.3fn $fraction] "{vdd*$fraction}"
-    }
-    foreach fraction {0 0.25 0.5 0.75 1} {
-        lappend points [format %.3fn [expr {$half + $fraction}]] "{vdd*(1-$fraction)}"
-    }
-    lappend points [format %.3fn [expr {2 * $half}]] 0
-    return [format "VCLK CLKS 0 pwl(%s) r=0 td=%.3fn\n" [join $points] [expr {$delay * 1e9}]]
+    set width [expr {$period / 2 - 1e-9}]
+    return [format "VCLK CLKS 0 pulse(0 {vdd} %.3fn 1n 1n %.3fn %.3fn)\n" \
+        [expr {$delay * 1e9}] [expr {$width * 1e9}] [expr {$period * 1e9}]]
 }
 
 # RST_N rises at the first time and is pulsed low for 100 ns at each later one
