@@ -213,11 +213,11 @@ against 4,462, 4,635 and 4,503 with the plain pulse, and 293 s, 305 s and
 (``signoff sim`` of c774d7b at density 4) did not bear the slices out: the
 smallest gap at fast_hot read 1.40 ns, and at some edges one step of up to
 0.75 ns, after the end of the clock ramp, still held a far gate's crossing
-(which of the gaps those steps held was not read out), and each
-run took 1.6 to 2.7 times the CPU of a run with the plain clock (2,885 s at
-fast_hot, 3,098 s at slow_cold). This was the third attempt at the gap, so the
-gap stands unmet in signoff/pending with its figures, and the plain clock is
-back. The gap deck, at a 0.1 ns step limit, holds 1.58 ns to 1.70 ns at
+(which of the gaps those steps held was not read out). The plain clock reads
+1.37 ns there (fast_hot at 1/8 in the clean-clone CI run of 70898f0), so the
+corners gained nothing that the window needs. This was the third attempt at
+the gap, so the gap stands unmet in signoff/pending with its figures, and the
+plain clock is back. The gap deck, at a 0.1 ns step limit, holds 1.58 ns to 1.70 ns at
 fast_hot.
 
 17. I_REF outside the noise bench's window at ff_res_high
@@ -267,3 +267,14 @@ regular expression whose nested repeats backtracked over the netlist of 1,759
 lines with the extracted array: 28 s a call and four calls a system run, so
 about 1,000 s of CPU over the nine system runs of CI. It now finds the subcircuit's first and last lines by plain
 search, in 24 ms a call, and gives the same devices.
+
+21. System runs at density 7 passed the bench's time-out
+--------------------------------------------------------
+
+On a machine whose memory was slower under load, seven whole-circuit runs side
+by side took 3,065 s to 3,549 s of CPU each, about 1.7 times the figures of
+the earlier CI runs, and the runs at density 7 at tt and slow_cold, the
+longest records, passed the system bench's time-out of 60 minutes and were
+stopped (clean-clone CI run of 70898f0). The time-out is now 90 minutes, which
+still stops a hung run. The lasting cure is a cheaper system run
+(doc/speed.rst, section 6).

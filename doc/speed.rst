@@ -169,14 +169,30 @@ For one commit (b6b544f to c774d7b) the analog clock's ramps had a corner
 every 0.25 ns (doc/failures.rst, entry 16). In 20-clock system slices at
 density 4 that cost about 37 more time points a switching clock, and 30 s
 more CPU at fast_hot (293 s against 263 s), 5 s at slow_cold and 14 s at ss,
-0 C, 1.71 V with low passives. Whole runs cost far more. ``signoff sim`` of
+0 C, 1.71 V with low passives. ``signoff sim`` of
 c774d7b at density 4, four runs beside ``make crossings`` (seven simulations
 on the machine), gave 2,885 s at fast_hot, 3,098 s at slow_cold, 2,931 s at
 ff, 1.71 V, 85 C with low passives and 2,988 s at ss, 0 C, 1.71 V with low
-passives, against 1,621 s and 1,976 s at fast_hot and slow_cold in the whole
-run of 0e4711a and 1,090 s at ff, 1.71 V, 85 C in ``make crossings`` of
-fa5c32c, all with the plain clock. At that cost a system run at slow_cold
-comes near the 60-minute time-out of the bench, and the gap was still read
-short at fast_hot, so the plain clock is back. The landing CI run of c774d7b
-passed in 3,792 s of wall time on the machine that ran it; its CPU and its
-figures were not kept.
+passives. With the plain clock, the clean-clone CI run of 70898f0 on the same
+machine, seven at a time, gave 3,065 s to 3,549 s (section 6), so on this
+machine the load, not the clock, set most of that CPU. The corners read the
+gap at fast_hot no better (1.40 ns against 1.37 ns), so the plain clock is
+back. The landing CI run of c774d7b passed in 3,792 s of wall time on the
+machine that ran it; its CPU and its figures were not kept.
+
+6. A slower machine
+-------------------
+
+The clean-clone CI run of 70898f0 ran on a machine of 8 cores (AMD EPYC, 8
+MiB of L3 cache) whose system runs, seven at a time, took 3,065 s to 3,549 s
+of CPU each against 1,621 s to 2,152 s in the whole run of 0e4711a, while a
+calibration sample took about 90 s against 84 s. The cost grew with the
+number of whole-circuit runs beside it, not with the circuit. The runs at
+density 7 at tt and slow_cold passed the bench's time-out of 60 minutes and
+were stopped, so that CI run failed; it was stopped by hand after the first
+seven system runs and the calibration runs, and its CPU was not recorded. The
+system bench's time-out is now 90 minutes. With seven 2.6 GB runs at a time
+this machine takes about two hours for CI, at its 120-minute limit, so
+the cost of a system run is the next thing to cut: its switching clocks, with
+the time step restarting at about 1 ps at the clock's ramp and at each
+bridge edge.
