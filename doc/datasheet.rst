@@ -119,11 +119,11 @@ supply ramp starts.
 ------------------
 
 The table below gives the figures of the named benches in one whole
-``signoff run signoff/esstilt.toml`` (commit 0e4711a, bias lines with 0.5 pF
-of estimated wire load). Every figure is from transistors, with the generator
+``signoff run signoff/esstilt.toml``, the clean-clone CI run of commit
+f1cc701. Every figure is from transistors, with the generator
 arrays extracted from their layout and the other blocks as schematics with
 estimated wire loads. The mismatch samples at slow_cold and fast_hot come from
-``make crossings``. The real-number model is not built, so no model figure
+``make crossings`` of c774d7b. The real-number model is not built, so no model figure
 exists. The drain margin is the smallest Vds - Vdsat of the generators and
 cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
 
@@ -138,9 +138,9 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - Run
    * - DC level error at 1/8, 1/2, 7/8 (% FS)
      - at most 1
-     - 0.106, 0.011, 0.127
-     - 0.209, 0.026, 0.272
-     - 0.024, 0.005, 0.037
+     - 0.117, 0.011, 0.137
+     - 0.179, 0.026, 0.258
+     - 0.083, 0.005, 0.096
      - system
    * - Step 1/8 to 7/8 settling (us)
      - at most 40
@@ -150,15 +150,15 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - system, density 7
    * - Supply current at 1/2 (mA)
      - at most 1.1 at tt
-     - 0.561
-     - 0.497
-     - 0.657
+     - 0.562
+     - 0.498
+     - 0.656
      - system, density 4
    * - Output noise 10 Hz to 50 kHz, full scale (uV rms)
      - at most 150
-     - 53.8
-     - 52.8
-     - 56.2
+     - 53.3
+     - 52.3
+     - 55.7
      - noise, .noise estimate
    * - Output noise, midscale (uV rms)
      - reported
@@ -169,26 +169,26 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
    * - P/N imbalance after the search (% of bench current)
      - at most 3
      - 0.315
-     - 0.383
-     - 0.080
+     - 0.385
+     - 0.076
      - calib
    * - P/N imbalance, worst of 20 mismatch samples (%)
      - at most 3
-     - 0.916
-     - 0.940 (crossings run)
-     - 0.668, 15 of 20 (crossings run)
+     - 0.968
+     - 0.962 (crossings run)
+     - 1.145 (crossings run)
      - calib, samples
    * - P/N imbalance after a reset at negative full scale (%)
      - at most 3 (own row)
      -  
-     - 0.383
+     - 0.384
      -  
      - calib_reset
    * - P/N imbalance at code 16 before the search (%)
      - reported
-     - 0.060
-     - 0.111
-     - 0.161
+     - 0.059
+     - 0.112
+     - 0.165
      - calib
    * - Final trim code
      - reported
@@ -216,9 +216,9 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - tia_loop
    * - V-I loop margin (deg)
      - at least 55
-     - 70.7
-     - 68.2
-     - 74.3
+     - 71.0
+     - 68.6
+     - 74.6
      - bias_loop
    * - Start-up, from the start of a 10 us ramp (us)
      - at most 20
@@ -228,15 +228,15 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - startup
    * - Smallest generator drain margin, Vds - Vdsat (mV)
      - reported
-     - 96.7
-     - 91.2
-     - 109.6
+     - 96.2
+     - 90.7
+     - 109.1
      - system
    * - Phase gap at the farthest cell (ns)
      - 1.5 to 3 (design review)
      - 1.72 to 2.34
-     - 2.18 to 2.98
-     - 1.37 to 1.85 (unmet)
+     - 2.19 to 2.98
+     - 1.29 to 1.85 (unmet)
      - system
    * - Model against transistors (% FS)
      - at most 0.5

@@ -151,7 +151,7 @@ The landed first build was read as a design review would read it (netlists,
 benches and a clean-clone CI run), and the plan of the corners and the layout
 was reviewed again. Each finding below was run on the bench named beside it.
 Figures marked *whole run* are from ``signoff run signoff/esstilt.toml`` with
-the extracted array (the whole run of commit 0e4711a), and those marked
+the extracted array (the clean-clone CI run of commit f1cc701), and those marked
 *crossings* from ``make crossings`` (doc/crossings.rst).
 
 .. list-table::
@@ -174,8 +174,8 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        and 12).
      - benches/steer_latch.sp writes and holds both values at every corner
        and crossing (*crossings*). *system* at slow_cold, densities 1, 4 and
-       7 (*whole run*): 0.209%, 0.026% and 0.272% of full scale, settling
-       21.5 us, 0.497 mA at 1/2.
+       7 (*whole run*): 0.179%, 0.026% and 0.258% of full scale, settling
+       21.5 us, 0.498 mA at 1/2.
    * - B2
      - The noise nodesets came from a committed tt operating point, and at
        slow_cold the midscale point landed at 0.789 V, so the row had no
@@ -185,7 +185,7 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        sets a nodeset on every node voltage of that settling run, so the
        operating point converges with no gmin stepping. The nodeset files and
        their script are gone (doc/failures.rst, entries 13 and 18).
-     - *noise* at every corner (*whole run*): 53.8, 52.8 and 56.2 uV rms at
+     - *noise* at every corner (*whole run*): 53.3, 52.3 and 55.7 uV rms at
        full scale at tt, slow_cold and fast_hot, each after its own settling
        run; at all five crossings as well (*crossings*), 49.1 to 58.6 uV
        rms.
@@ -207,7 +207,8 @@ the extracted array (the whole run of commit 0e4711a), and those marked
        to 1.70 ns at fast_hot and 2.67 ns to 2.87 ns at slow_cold. *system*
        reads every gap at the two far cells and prints gap_min_ns,
        gap_max_ns and gap_step_ns, the longest time step over a gap edge.
-       Whole runs read 1.33 ns at fast_hot (CI of 6c802f2) and 1.40 ns with
+       Whole runs read 1.29 ns at fast_hot (*whole run*, density 1/2) and
+       1.33 ns (CI of 6c802f2) with the plain clock, and 1.40 ns with
        the clock ramps of the third attempt (``signoff sim`` of c774d7b at
        density 1/2, longest step 0.75 ns), while tt, slow_cold and the two
        system crossings hold the window. The fast_hot reading stands unmet
@@ -267,8 +268,8 @@ the extracted array (the whole run of commit 0e4711a), and those marked
      - medium
      - The N master is one level of 23 separate W=4 devices in the unit's
        model bin (doc/failures.rst, entry 14).
-     - *calib* at every corner (*whole run*): final code 15.5 at all three corners, pre-trim imbalance 0.060%, 0.111% and
-       0.161%, residue 0.315%, 0.383% and 0.080%. ``make crossings``
+     - *calib* at every corner (*whole run*): final code 15.5 at all three corners, pre-trim imbalance 0.059%, 0.112% and
+       0.165%, residue 0.315%, 0.385% and 0.076%. ``make crossings``
        (commit c774d7b, bias at 10 uA) ran the 20 mismatch samples at
        slow_cold and fast_hot as well: every sample gave a figure, final codes
        14.5 to 16.5 and 13.5 to 16.5, worst residue 0.962% and 1.145%

@@ -146,6 +146,19 @@ is recorded below.
    * - clean clone of commit 6c802f2 (extracted array, seven at a time)
      - 4,673
      - 23,644
+   * - clean clone of commit e88f7fb
+     - 4,473
+     - not recorded
+   * - landing run of commit c774d7b
+     - 3,792
+     - not kept
+   * - clean clone of commit 70898f0 (slower machine, two runs timed out,
+       stopped by hand)
+     - about 4,900 when stopped
+     - not recorded
+   * - clean clone of commit f1cc701 (same slower machine)
+     - 6,464
+     - 35,583
 
 In the run of commit 6c802f2 the nine system runs took 17,133 s of the
 23,644 s, and the machine kept at least 5.5 GB free. The aim of at most
@@ -175,9 +188,9 @@ on the machine), gave 2,885 s at fast_hot, 3,098 s at slow_cold, 2,931 s at
 ff, 1.71 V, 85 C with low passives and 2,988 s at ss, 0 C, 1.71 V with low
 passives. With the plain clock, the clean-clone CI run of 70898f0 on the same
 machine, seven at a time, gave 3,065 s to 3,549 s (section 6), so on this
-machine the load, not the clock, set most of that CPU. The corners read the
-gap at fast_hot no better (1.40 ns against 1.37 ns), so the plain clock is
-back. The landing CI run of c774d7b passed in 3,792 s of wall time on the
+machine the load, not the clock, set most of that CPU. The corners still read
+the gap at fast_hot short of 1.5 ns (1.40 ns against 1.29 ns with the plain
+clock, both at density 1/2), so the plain clock is back. The landing CI run of c774d7b passed in 3,792 s of wall time on the
 machine that ran it; its CPU and its figures were not kept.
 
 6. A slower machine
@@ -191,8 +204,12 @@ number of whole-circuit runs beside it, not with the circuit. The runs at
 density 7 at tt and slow_cold passed the bench's time-out of 60 minutes and
 were stopped, so that CI run failed; it was stopped by hand after the first
 seven system runs and the calibration runs, and its CPU was not recorded. The
-system bench's time-out is now 90 minutes. With seven 2.6 GB runs at a time
-this machine takes about two hours for CI, at its 120-minute limit, so
-the cost of a system run is the next thing to cut: its switching clocks, with
+system bench's time-out is now 90 minutes. The clean-clone CI run of f1cc701
+on the same machine passed in 6,464 s of wall time with 35,583 s of CPU; its
+nine system runs took 2,416 s to 3,472 s each (27,179 s), the seven of the
+first wave about 63 minutes of wall time and the last two, with fewer runs
+beside them, about 50. That is close to CI's 120-minute limit and three
+times the aim of 12,000 s of CPU, which is not met, so the cost of a system
+run is the next thing to cut: its switching clocks, with
 the time step restarting at about 1 ps at the clock's ramp and at each
 bridge edge.

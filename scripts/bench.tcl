@@ -185,7 +185,7 @@ proc bench::stream_source {levels first_rise period stop} {
 # after start on. An empty start holds CLK low. A plain pulse: a ramp with a
 # corner every 0.25 ns kept the time step short over the clock ramps, but
 # whole system runs still took steps of 0.75 ns over some phase edges and read
-# the gap no better (doc/failures.rst, entry 16).
+# the gap short of the window (doc/failures.rst, entry 16).
 proc bench::clock_source {start first_rise period} {
     if {$start eq ""} {
         return "VCLK CLKS 0 0\n"

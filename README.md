@@ -36,8 +36,7 @@ replaces the schematic in every whole-circuit bench.
 
 The table below gives the specification's limits and the figures of the
 benches named beside them, from one whole `signoff run signoff/esstilt.toml`
-(the whole run of commit 0e4711a, in which the bias lines still carried 0.5 pF
-of estimated wire load each, now 0.2 pF). Every figure comes from
+(the clean-clone CI run of commit f1cc701). Every figure comes from
 transistor-level circuits with the generator arrays extracted from their
 layout (capacitance only) and the other blocks as schematics with estimated
 wire loads. The real-number model is not
@@ -45,42 +44,44 @@ built, so no figure comes from a model.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| DC level error at 1/8, 1/2, 7/8 (% FS) | at most 1 | 0.106, 0.011, 0.127 | 0.209, 0.026, 0.272 | 0.024, 0.005, 0.037 | system |
+| DC level error at 1/8, 1/2, 7/8 (% FS) | at most 1 | 0.117, 0.011, 0.137 | 0.179, 0.026, 0.258 | 0.083, 0.005, 0.096 | system |
 | Step 1/8 to 7/8 settling (us) | at most 40 | 20 | 21.5 | 19 | system, density 7 |
-| Supply current at 1/2 (mA) | at most 1.1 at tt | 0.561 | 0.497 | 0.657 | system, density 4 |
-| Output noise 10 Hz to 50 kHz, full scale (uV rms) | at most 150 | 53.8 | 52.8 | 56.2 | noise, .noise estimate |
+| Supply current at 1/2 (mA) | at most 1.1 at tt | 0.562 | 0.498 | 0.656 | system, density 4 |
+| Output noise 10 Hz to 50 kHz, full scale (uV rms) | at most 150 | 53.3 | 52.3 | 55.7 | noise, .noise estimate |
 | Output noise, midscale (uV rms) | reported | 17.3 | 18.0 | 16.6 | noise, .noise estimate |
-| P/N imbalance after the search (% of bench current) | at most 3 | 0.315 | 0.383 | 0.080 | calib |
-| P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.916 | | | calib, samples |
-| P/N imbalance after a reset at negative full scale (%) | at most 3 (own row) | | 0.383 | | calib_reset |
-| P/N imbalance at code 16 before the search (%) | reported | 0.060 | 0.111 | 0.161 | calib |
+| P/N imbalance after the search (% of bench current) | at most 3 | 0.315 | 0.385 | 0.076 | calib |
+| P/N imbalance, worst of 20 mismatch samples (%) | at most 3 | 0.968 | 0.962 (crossings run) | 1.145 (crossings run) | calib, samples |
+| P/N imbalance after a reset at negative full scale (%) | at most 3 (own row) | | 0.384 | | calib_reset |
+| P/N imbalance at code 16 before the search (%) | reported | 0.059 | 0.112 | 0.165 | calib |
 | Final trim code | reported | 15.5 | 15.5 | 15.5 | calib |
 | Comparator offset, sigma of 30 samples (mV) | at most 2 | 1.07 | | | comparator, samples |
 | TIA differential margin, lower of zero and full scale (deg) | at least 55 | 96.1 | 101.3 | 88.7 | tia_loop |
 | CMFB margin, lower of zero and full scale (deg) | at least 55 | 76.5 | 81.6 | 69.5 | tia_loop |
-| V-I loop margin (deg) | at least 55 | 70.7 | 68.2 | 74.3 | bias_loop |
+| V-I loop margin (deg) | at least 55 | 71.0 | 68.6 | 74.6 | bias_loop |
 | Start-up, from the start of a 10 us ramp (us) | at most 20 | 11.4 | 12.4 | 10.7 | startup |
-| Smallest generator drain margin, Vds - Vdsat (mV) | reported | 96.7 | 91.2 | 109.6 | system |
-| Phase gap at the farthest cell (ns) | 1.5 to 3 (design review) | 1.72 to 2.34 | 2.18 to 2.98 | 1.37 to 1.85 (unmet) | system |
+| Smallest generator drain margin, Vds - Vdsat (mV) | reported | 96.2 | 90.7 | 109.1 | system |
+| Phase gap at the farthest cell (ns) | 1.5 to 3 (design review) | 1.72 to 2.34 | 2.19 to 2.98 | 1.29 to 1.85 (unmet) | system |
 | Model against transistors (% FS) | at most 0.5 | not built | not built | not built | |
 
 Every row of the specification that the transistors carry is met at all three
 corners and in the 20 mismatch samples. The supply current is a row at tt
 alone, and the other two corners are given for reference. signoff marks these
 rows "met on the schematic", because every block but gen_array is still a
-schematic. The phase gap at fast_hot misses the window of the design review
-and stands in signoff/pending with its cause (doc/design_review.rst, finding
-B3). `signoff run signoff/gen_array.toml` passes DRC, LVS, extraction and its
-planted fault, and its noise row reads 53.8, 52.8 and 56.2 uV rms with the
-array extracted. signoff leaves that row open because the other blocks of the
+schematic. The samples at slow_cold and fast_hot come from `make crossings`
+of c774d7b (doc/crossings.rst). The phase gap that the system runs read at
+fast_hot misses the window of the design review and stands unmet in
+signoff/pending after three attempts (doc/design_review.rst, finding B3); the
+gap deck, at a 0.1 ns step limit, holds the window there. `signoff run
+signoff/gen_array.toml` passes DRC, LVS, extraction and its planted fault, and
+its noise row reads 53.3, 52.3 and 55.7 uV rms with the array extracted. signoff leaves that row open because the other blocks of the
 noise bench are not drawn, which the specification does not ask for, so it
 stands in signoff/pending as a limit of the tool.
 
-The run took 4,101 s of wall time for the rows of signoff/esstilt.toml with
-seven simulations at a time on 8 cores. ngspice CPU of the nine system runs
-was 1,621 s to 2,152 s each (17,474 s in all), with device bypass on, and that
-of the 23 calib runs 1,939 s. doc/speed.rst gives the CPU of every bench, the
-memory of the runs and the CPU of each CI run.
+The CI run took 6,464 s of wall time and 35,583 s of CPU on a machine of 8
+cores with seven simulations at a time. ngspice CPU of the nine system runs
+was 2,416 s to 3,472 s each (27,179 s in all), with device bypass on. Earlier
+machines ran the same runs in 1,621 s to 2,152 s each; doc/speed.rst gives the
+CPU of every bench, the memory of the runs and the CPU of each CI run.
 
 ## 3. Use
 
