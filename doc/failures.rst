@@ -271,9 +271,9 @@ search, in 24 ms a call, and gives the same devices.
 21. System runs at density 7 passed the bench's time-out
 --------------------------------------------------------
 
-On a machine whose memory was slower under load, seven whole-circuit runs side
-by side took 3,065 s to 3,549 s of CPU each, about 1.7 times the figures of
-the earlier CI runs, and the runs at density 7 at tt and slow_cold, the
+On the machine of this work, seven whole-circuit runs side by side took
+3,065 s to 3,549 s of CPU each, about 1.7 times the figures of the earlier CI
+runs (the cause was not measured), and the runs at density 7 at tt and slow_cold, the
 longest records, passed the system bench's time-out of 60 minutes and were
 stopped (clean-clone CI run of 70898f0). The time-out is now 90 minutes, which
 still stops a hung run. The lasting cure is a cheaper system run

@@ -198,17 +198,19 @@ machine that ran it; its CPU and its figures were not kept.
 
 The clean-clone CI run of 70898f0 ran on a machine of 8 cores (AMD EPYC, 8
 MiB of L3 cache) whose system runs, seven at a time, took 3,065 s to 3,549 s
-of CPU each against 1,621 s to 2,152 s in the whole run of 0e4711a, while a
-calibration sample took about 90 s against 84 s. The cost grew with the
-number of whole-circuit runs beside it, not with the circuit. The runs at
+of CPU each against 1,621 s to 2,152 s in the whole run of 0e4711a, and
+whose calibration runs took 118 s to 192 s each (CI run of f1cc701) against
+84 s on average in that run. Why every whole-circuit run costs more here was
+not measured: the machine differs, and so does the circuit since 0e4711a
+(the bias at 10 uA of fa5c32c). The runs at
 density 7 at tt and slow_cold passed the bench's time-out of 60 minutes and
 were stopped, so that CI run failed; it was stopped by hand after the first
 seven system runs and the calibration runs, and its CPU was not recorded. The
 system bench's time-out is now 90 minutes. The clean-clone CI run of f1cc701
 on the same machine passed in 6,464 s of wall time with 35,583 s of CPU; its
 nine system runs took 2,416 s to 3,472 s each (27,179 s), the seven of the
-first wave about 63 minutes of wall time and the last two, with fewer runs
-beside them, about 50. That is close to CI's 120-minute limit and three
+first wave 45 to 61 minutes of wall time each and the last two, with fewer
+runs beside them, about 45 each. That is close to CI's 120-minute limit and three
 times the aim of 12,000 s of CPU, which is not met, so the cost of a system
 run is the next thing to cut: its switching clocks, with
 the time step restarting at about 1 ps at the clock's ramp and at each

@@ -80,7 +80,7 @@ stands in signoff/pending as a limit of the tool.
 The CI run took 6,464 s of wall time and 35,583 s of CPU on a machine of 8
 cores with seven simulations at a time. ngspice CPU of the nine system runs
 was 2,416 s to 3,472 s each (27,179 s in all), with device bypass on. Earlier
-machines ran the same runs in 1,621 s to 2,152 s each; doc/speed.rst gives the
+machines ran the system runs of commit 0e4711a in 1,621 s to 2,152 s each; doc/speed.rst gives the
 CPU of every bench, the memory of the runs and the CPU of each CI run.
 
 ## 3. Use
