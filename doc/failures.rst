@@ -233,7 +233,7 @@ bin, so the generators still carry 2 uA. The calib bench's summed P current
 of bench 1 moved by -0.04%, +0.06% and -0.16% at tt, slow_cold and fast_hot
 against the old bias, and the noise bench reads I_REF from 8.43 uA
 (ff_res_high) to 11.95 uA (ss_res_low). A first try with 4.25 um fingers
-carried 1.15% too much, since within the bin the current grows by about 0.8%
+fell 1.15% short, since within the bin the current grows by about 0.8%
 for each 1% of width.
 
 18. Noise operating point lost at ff, 1.71 V, 0 C
