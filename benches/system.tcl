@@ -19,7 +19,23 @@ set done_time  [bench::edge $release 112]
 set clock_on   [expr {$done_time - 2 * $period}]
 set settle     20e-6
 set window     128
-set tmax       [expr {[info exists env(ESSTILT_TMAX)] ? $env(ESSTILT_TMAX) : "50n"}]
+
+# ----------------------------------------------------------------------------
+# Step control
+# ----------------------------------------------------------------------------
+# Trials of make slice set these through ESSTILT_TMAX, ESSTILT_XTRTOL (from
+# the start) and ESSTILT_LATE_XTRTOL. The comparator's decisions move with
+# looser truncation-error control, so a late setting takes effect only from a
+# stop after the last decision, before the analog clock starts.
+proc trial {name default} {
+    global env
+    return [expr {[info exists env($name)] ? $env($name) : $default}]
+}
+set tmax        [trial ESSTILT_TMAX 50n]
+set xtrtol      [trial ESSTILT_XTRTOL ""]
+set late_xtrtol [trial ESSTILT_LATE_XTRTOL ""]
+set event_save  [trial ESSTILT_ESAVE ""]
+set late_start  [expr {$done_time - 3 * $period}]
 
 set density  [expr {int(round([bench::env_number SIGNOFF_DENSITY]))}]
 set slice    [expr {[info exists env(ESSTILT_SLICE)] ? $env(ESSTILT_SLICE) : 0}]
@@ -84,7 +100,25 @@ append deck [bench::include benches/harness.sp]
 # clocks within 0.12 mV of the plain run at tt, slow_cold and fast_hot.
 append deck ".option noinit klu bypass=1\n.control\nset num_threads=1\n"
 append deck "save [join $saves]\n"
-append deck "tran 1n $stop_time 0 $tmax\n"
+if {$xtrtol ne ""} {
+    append deck "set xtrtol=$xtrtol\n"
+}
+if {$event_save ne ""} {
+    append deck "esave $event_save\n"
+}
+if {$slice} {
+    append deck "rusage all\n"
+}
+if {$late_xtrtol ne ""} {
+    append deck "stop when time > [format %.4fu [expr {$late_start * 1e6}]]\n"
+    append deck "tran 1n $stop_time 0 $tmax\n"
+    append deck "delete all\nset xtrtol=$late_xtrtol\nresume\n"
+} else {
+    append deck "tran 1n $stop_time 0 $tmax\n"
+}
+if {$slice} {
+    append deck "rusage all\n"
+}
 set index 0
 foreach handle $margins {
     append deck "let margin$index = abs(${handle}\[vds\]) - abs(${handle}\[vdsat\])\n"
@@ -106,7 +140,7 @@ foreach cell [list $far1 $far2] {
 append deck [bench::write_record $dir/gates.txt $vectors]
 append deck "quit\n.endc\n.end\n"
 
-set log [bench::run_ngspice $dir system $deck]
+set log [bench::run_ngspice $dir system $deck [expr {$late_xtrtol ne ""}]]
 set cpu [bench::cpu_seconds $log]
 
 # ----------------------------------------------------------------------------
@@ -124,11 +158,12 @@ if {$done_seen eq "" || abs($done_seen - $done_time) > $period} {
 }
 
 bench::figure trim_code [bench::trim_code $record $vdd]
-bench::figure cpu_s $cpu
 
 if {$slice} {
+    bench::slice_figures $record $log $done_time
     exit 0
 }
+bench::figure cpu_s $cpu
 
 set ideal [expr {(2.0 * $density / 8.0 - 1.0) * 0.8}]
 set mean  [measure::window_mean $times $vdiff $window_start $window_stop]

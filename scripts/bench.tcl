@@ -213,7 +213,9 @@ proc bench::reset_source {times} {
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
-proc bench::run_ngspice {dir name deck} {
+# stops is the number of stop conditions in the deck's control section,
+# each of which interrupts the transient once before a resume.
+proc bench::run_ngspice {dir name deck {stops 0}} {
     set path [file join $dir $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -256,6 +258,14 @@ proc bench::run_ngspice {dir name deck} {
         lappend unjudged [list $ahead $back]
     }
     set checked [regsub -all -line $shim $text ""]
+    set met [regexp -all -line {^\d+: condition met: stop } $checked]
+    if {$met != $stops} {
+        error "bench: ngspice met $met stop conditions in $log, the deck holds $stops"
+    }
+    set checked [regsub -all -line {^tran simulation interrupted$} $checked ""]
+    if {[regexp -all -line {^doAnalyses: pause requested$} $checked] != $stops} {
+        error "bench: ngspice paused a different number of times than the $stops stops of $log"
+    }
     foreach pattern {{\merror\M} {timestep too small} {simulation interrupted}} {
         if {[regexp -nocase -line "^.*$pattern.*$" $checked line]} {
             error "bench: ngspice reported '$line' in $log"
@@ -350,4 +360,76 @@ proc bench::figure {name value} {
         error "bench: figure $name is '$value', not a number"
     }
     puts [format "%s = %.6g" $name $value]
+}
+
+# ----------------------------------------------------------------------------
+# Cost of a run
+# ----------------------------------------------------------------------------
+# Figures of ngspice's 'rusage all', the last report of each in the log
+proc bench::rusage {log} {
+    set result [dict create]
+    foreach {key pattern} {
+        iterations {Transient iterations = (\d+)}
+        points     {Transient timepoints = (\d+)}
+        rejected   {Rejected timepoints = (\d+)}
+        size_mb    {Current ngspice program size = +([0-9.]+) MB}
+        peak_mb    {Maximum ngspice program size = +([0-9.]+) MB}
+    } {
+        set found [regexp -all -inline -line $pattern $log]
+        if {[llength $found] == 0} {
+            error "bench: no '[lindex [split $pattern =] 0]' in the rusage report of the log"
+        }
+        dict set result $key [lindex $found end]
+        dict set result first_$key [lindex $found 1]
+    }
+    return $result
+}
+
+# Time points of a record in the search, in each switching clock from done
+# on, and in the 5 ns after each clock edge, with the level of the last ten
+# clocks and the output difference before each decision of the search
+proc bench::slice_figures {record log done_time} {
+    variable period
+    variable release
+    set times [measure::column $record time]
+    set stop [lindex $times end]
+    set clocks [expr {int(($stop - $done_time) / $period + 1e-6)}]
+    if {$clocks < 10} {
+        error "bench: a slice needs ten switching clocks after DONE, the record holds $clocks"
+    }
+    set search 0
+    set switching 0
+    set near 0
+    set switch_stop [expr {$done_time + $clocks * $period}]
+    foreach t $times {
+        if {$t < $done_time} {
+            incr search
+        } elseif {$t < $switch_stop} {
+            incr switching
+            set phase [expr {fmod($t - $done_time, $period / 2)}]
+            if {$phase < 5e-9} {
+                incr near
+            }
+        }
+    }
+    set usage [rusage $log]
+    figure cpu_s [cpu_seconds $log]
+    figure search_points $search
+    figure clock_points [expr {double($switching) / $clocks}]
+    figure edge_points [expr {double($near) / $clocks}]
+    figure iterations_per_point [expr {double([dict get $usage iterations]) / [dict get $usage points]}]
+    figure rejected_points [dict get $usage rejected]
+    figure memory_before_mb [dict get $usage first_size_mb]
+    figure memory_after_mb [dict get $usage size_mb]
+    figure memory_peak_mb [dict get $usage peak_mb]
+    set vdiff [measure::column $record vdiff]
+    figure level_v [measure::window_mean $times $vdiff [expr {$switch_stop - 10 * $period}] $switch_stop]
+
+    # decisions at rising edges 32, 48, 64, 80 and 96 after release, with
+    # CMPCLK high from the edge before
+    foreach slot {1 2 3 4 5} {
+        set decide [edge $release [expr {16 * $slot + 16}]]
+        set before [expr {$decide - $period}]
+        figure decision${slot}_mv [expr {1e3 * [measure::window_mean $times $vdiff [expr {$before - $period}] $before]}]
+    }
 }
