@@ -4,7 +4,8 @@
 # Rows from top to bottom: dummy, N P | P N | N P | P N, dummy, mirrored about
 # the middle tap strip, so the P and N totals share the array's centroid. Each
 # unit is a generator and its cascode on one shared diffusion, every device one
-# W=4 finger as in the schematic.
+# W=4 finger as in the schematic. Every P diffusion sits at least 2 um inside its
+# n-well, clear of the well proximity shift, which the models do not carry.
 
 file mkdir build/layout
 cd build/layout
@@ -20,9 +21,9 @@ cellname delete (UNNAMED)
 # Geometry (um)
 # ----------------------------------------------------------------------------
 set pitch      12.0
-set top_edge   30.0
+set top_edge   33.0
 set tap_half   57.0
-set well_half  57.5
+set well_half  59.0
 set band       0.8
 
 # inner to outer, the same on both sides
@@ -35,18 +36,18 @@ set kinds [dict create \
 
 # index, kind, centre, flip (+1: generator bias above)
 set rows {
-    0 N  20.5  1
-    1 P  14.9 -1
-    2 P   8.7  1
+    0 N  23.5  1
+    1 P  16.4 -1
+    2 P  10.2  1
     3 N   3.1 -1
     4 N  -3.1  1
-    5 P  -8.7 -1
-    6 P -14.9  1
-    7 N -20.5 -1
+    5 P -10.2 -1
+    6 P -16.4  1
+    7 N -23.5 -1
 }
-set dummy_rows {26.7 1 -26.7 -1}
-set taps {23.6 p 11.8 n 0.0 p -11.8 n -23.6 p}
-set wells {6.2 17.4 -17.4 -6.2}
+set dummy_rows {29.7 1 -29.7 -1}
+set taps {26.6 p 13.3 n 0.0 p -13.3 n -26.6 p}
+set wells {6.2 20.4 -20.4 -6.2}
 
 # pair j of a column: P row, N row, and the pad length that puts the four
 # pairs' tracks 2 um apart
@@ -250,11 +251,16 @@ for {set column 0} {$column < 8} {incr column} {
 # ----------------------------------------------------------------------------
 # Straps and port labels
 # ----------------------------------------------------------------------------
+# VDD and VSS are ports on both straps, to be fed from both ends. Fed from the
+# left alone, their buses put a slope of about 0.2 % across the taps.
 dict for {net x} $strap_x {
     foreach side {-1 1} {
         rect metal3 [expr {$side * $x - 0.4}] -$top_edge [expr {$side * $x + 0.4}] $top_edge
+        if {$side < 0 || $net in {VDD VSS}} {
+            pin $net [expr {$side * $x - 0.4}] [expr {$top_edge - 0.3}] \
+                [expr {$side * $x + 0.4}] $top_edge
+        }
     }
-    pin $net [expr {-$x - 0.4}] [expr {$top_edge - 0.3}] [expr {-$x + 0.4}] $top_edge
 }
 
 select top cell
