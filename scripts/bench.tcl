@@ -341,6 +341,129 @@ proc bench::trim_code {record vdd} {
     return $code
 }
 
+# ----------------------------------------------------------------------------
+# Start-up search
+# ----------------------------------------------------------------------------
+# The first decision is taken at rising edge 32 after release and DONE rises
+# at edge 112. In mode reset the search runs a second time after the output
+# has been driven to negative full scale (BS held low, so every tap is 0) for
+# 16 us, and the analog clock runs from the first DONE on. At power-up it is
+# held low, since the phases stay parked throughout. Returns the releases of
+# RST_N (starts), the first analog clock edge (clock, empty when held), the
+# ends of the windows before the first decision (pre_stop) and before the
+# last DONE (post_stop), and the end of the run (stop).
+proc bench::search_timeline {mode} {
+    variable release
+    variable period
+    if {$mode ni {power_up reset}} {
+        error "bench: search mode must be power_up or reset, not $mode"
+    }
+    set starts [list $release]
+    set clock ""
+    if {$mode eq "reset"} {
+        lappend starts [expr {[edge $release 112] + 16e-6 + 0.1e-6}]
+        set clock [expr {[edge $release 112] - 2 * $period}]
+    }
+    set search [lindex $starts end]
+    set post_stop [edge $search 112]
+    return [dict create starts $starts clock $clock pre_stop [edge $search 31] \
+        post_stop $post_stop stop [expr {$post_stop + 0.2e-6}]]
+}
+
+# Summed P and N currents of each bench, names ip1 in1 ip2 in2 each with its
+# terms. Each generator's current is read on its three switches, which carry
+# it all.
+proc bench::pair_sums {} {
+    set switches [switch_models]
+    set sums {}
+    foreach bench {1 2} {
+        foreach {side names} {p {xspa xspb xspv} n {xsna xsnb xsnv}} {
+            set terms {}
+            for {set k 0} {$k < 32} {incr k} {
+                foreach name $names {
+                    lappend terms [switch_current xs${bench}_$k $name $switches]
+                }
+            }
+            lappend sums "i$side$bench" $terms
+        }
+    }
+    return $sums
+}
+
+proc bench::pair_terms {sums} {
+    set terms {}
+    foreach {name parts} $sums {
+        lappend terms {*}$parts
+    }
+    return $terms
+}
+
+# Control lines that form the sums, and the drop across R_F as rdrop
+proc bench::pair_lets {sums} {
+    set text ""
+    foreach {name terms} $sums {
+        append text "let $name = [join $terms { + }]\n"
+    }
+    append text "let rdrop = v(xdut.a) - v(outn)\n"
+    return $text
+}
+
+# Whole-circuit deck of the search over a timeline, which writes the pair
+# sums, rdrop and the logic's pins against time to record
+proc bench::search_deck {title timeline vvp record} {
+    variable first_rise
+    variable period
+    set sums [pair_sums]
+    set deck [header $title]
+    append deck "VBS BSS 0 0\n"
+    append deck [reset_source [dict get $timeline starts]]
+    append deck [clock_source [dict get $timeline clock] $first_rise $period]
+    append deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    append deck [include benches/harness.sp]
+    append deck ".option noinit klu\n.control\nset num_threads=1\n"
+    set pins {v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trimh) v(rst_n) v(bs) v(cmp)}
+    append deck "save [join [concat {v(outp) v(outn) v(xdut.a)} $pins [pair_terms $sums]]]\n"
+    append deck "tran 1n [dict get $timeline stop] 0 200n\n"
+    append deck [pair_lets $sums]
+    append deck [write_record $record [concat {ip1 in1 ip2 in2 rdrop} $pins]]
+    append deck "quit\n.endc\n.end\n"
+    return $deck
+}
+
+# DONE rises once for each search, the last time near the end of the last
+proc bench::search_done {record timeline vdd} {
+    variable period
+    set starts [dict get $timeline starts]
+    set post_stop [dict get $timeline post_stop]
+    set done_seen [measure::crossings [measure::column $record time] \
+        [measure::column $record v(done)] [expr {$vdd / 2}] rise]
+    if {[llength $done_seen] != [llength $starts] || abs([lindex $done_seen end] - $post_stop) > $period} {
+        error "bench: DONE rose at '$done_seen', expected [llength $starts] times, the last near $post_stop"
+    }
+}
+
+# Imbalance of the worse bench in percent of its P current, from the pair
+# sums over the window from start to stop. The second value is the net
+# current into A through R_F, against the 0.8 V that full-scale current gives
+# across R_F, so it sees TIA offset too.
+proc bench::imbalance {record start stop} {
+    set times [measure::column $record time]
+    set worst 0.0
+    foreach bench {1 2} {
+        set p [expr {abs([measure::window_mean $times [measure::column $record ip$bench] $start $stop])}]
+        set n [expr {abs([measure::window_mean $times [measure::column $record in$bench] $start $stop])}]
+        if {$p < 32e-6 || $n < 32e-6} {
+            error "bench: bench $bench carries P $p A and N $n A, not near 64 uA each"
+        }
+        set worst [expr {max($worst, abs(($p - $n) / $p) * 100.0)}]
+    }
+    set drop [measure::window_mean $times [measure::column $record rdrop] $start $stop]
+    return [list $worst [expr {$drop / 0.8 * 100.0}]]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 proc bench::figure {name value} {
     variable unjudged
     if {[llength $unjudged]} {

@@ -4,6 +4,7 @@
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests runner.tcl]
+source [file join $root scripts measure.tcl]
 source [file join $root scripts bench.tcl]
 
 set dir [file join [file normalize [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]] \
@@ -70,6 +71,38 @@ runner::case shim_step_back_within_a_half_period_passes {
 
 runner::case missing_cpu_time_fails {
     runner::true [catch {bench::cpu_seconds "no time here"}] "a log without CPU time gave a figure"
+}
+
+runner::case search_timeline_of_both_modes {
+    set power_up [bench::search_timeline power_up]
+    runner::true [expr {[dict get $power_up clock] eq ""}] "the analog clock runs at power-up"
+    runner::near [dict get $power_up pre_stop] 45.25e-6 1e-12
+    runner::near [dict get $power_up post_stop] 85.75e-6 1e-12
+    runner::near [dict get $power_up stop] 85.95e-6 1e-12
+    set reset [bench::search_timeline reset]
+    runner::near [lindex [dict get $reset starts] 1] 101.85e-6 1e-12
+    runner::near [dict get $reset clock] 84.75e-6 1e-12
+    runner::near [dict get $reset post_stop] 157.75e-6 1e-12
+    runner::fails {bench::search_timeline warm} "search mode"
+}
+
+# Bench 1 at 1% with N short, bench 2 balanced, 8 mV across R_F
+proc pair_record {p1 n1} {
+    set record [dict create time {0 1e-6 2e-6}]
+    foreach {name value} [list ip1 $p1 in1 $n1 ip2 -64e-6 in2 64e-6 rdrop 0.008] {
+        dict set record $name [lrepeat 3 $value]
+    }
+    return $record
+}
+
+runner::case imbalance_of_the_worse_bench {
+    lassign [bench::imbalance [pair_record -64e-6 63.36e-6] 0.5e-6 2e-6] worst summed
+    runner::near $worst 1.0 1e-9
+    runner::near $summed 1.0 1e-9
+}
+
+runner::case imbalance_of_a_dead_side_fails {
+    runner::fails {bench::imbalance [pair_record -64e-6 1e-6] 0 2e-6} "not near 64 uA"
 }
 
 file delete -force $dir
