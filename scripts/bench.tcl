@@ -341,6 +341,12 @@ proc bench::trim_code {record vdd} {
     return $code
 }
 
+# Temperatures of the analyses in an ngspice log, in the order they ran
+proc bench::analysis_temperatures {log} {
+    return [lmap {line temperature} \
+        [regexp -all -inline -line {^Doing analysis at TEMP = ([0-9.eE+-]+)} $log] {set temperature}]
+}
+
 # ----------------------------------------------------------------------------
 # Start-up search
 # ----------------------------------------------------------------------------

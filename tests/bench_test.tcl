@@ -73,6 +73,19 @@ runner::case missing_cpu_time_fails {
     runner::true [catch {bench::cpu_seconds "no time here"}] "a log without CPU time gave a figure"
 }
 
+# A temperature given in the control section before an analysis replaces the
+# deck's .temp for that analysis and the ones after it
+runner::case control_temperature_reaches_each_analysis {
+    set deck "temperature\n.temp 0\n.model hot r tc1=0.01\nI1 0 a 1m\nR1 a 0 hot 1k\n"
+    append deck ".control\nop\nprint v(a)\noption temp=85\nop\nprint v(a)\n.endc\n.end\n"
+    set log [bench::run_ngspice $dir temperature $deck]
+    set found [bench::analysis_temperatures $log]
+    runner::true [expr {[llength $found] == 2}] "found the temperatures '$found'"
+    runner::near [lindex $found 0] 0 1e-9
+    runner::near [lindex $found 1] 85 1e-9
+    runner::true [regexp -line {^v\(a\) = 1\.58} $log] "the second analysis did not run at 85 C"
+}
+
 runner::case search_timeline_of_both_modes {
     set power_up [bench::search_timeline power_up]
     runner::true [expr {[dict get $power_up clock] eq ""}] "the analog clock runs at power-up"
