@@ -23,18 +23,21 @@ set window     128
 # ----------------------------------------------------------------------------
 # Step control
 # ----------------------------------------------------------------------------
-# Trials of make slice set these through ESSTILT_TMAX, ESSTILT_XTRTOL (from
-# the start) and ESSTILT_LATE_XTRTOL. The comparator's decisions move with
-# looser truncation-error control, so a late setting takes effect only from a
-# stop after the last decision, before the analog clock starts.
+# Loosened truncation-error control moved the comparator's decisions, since
+# the StrongARM then regenerates within one or two steps. The run therefore
+# stops after the last decision, before the analog clock starts, and resumes
+# with xtrtol at 14 for the switching clocks. A TMAX of 500 ns left every
+# decision of the search where the plain 50 ns put it at all three corners.
+# Trials of make slice override these through ESSTILT_TMAX, ESSTILT_XTRTOL
+# (from the start) and ESSTILT_LATE_XTRTOL, where an empty value keeps the
+# plain setting.
 proc trial {name default} {
     global env
     return [expr {[info exists env($name)] ? $env($name) : $default}]
 }
-set tmax        [trial ESSTILT_TMAX 50n]
+set tmax        [trial ESSTILT_TMAX 500n]
 set xtrtol      [trial ESSTILT_XTRTOL ""]
-set late_xtrtol [trial ESSTILT_LATE_XTRTOL ""]
-set event_save  [trial ESSTILT_ESAVE ""]
+set late_xtrtol [trial ESSTILT_LATE_XTRTOL 14]
 set late_start  [expr {$done_time - 3 * $period}]
 
 set density  [expr {int(round([bench::env_number SIGNOFF_DENSITY]))}]
@@ -102,9 +105,6 @@ append deck ".option noinit klu bypass=1\n.control\nset num_threads=1\n"
 append deck "save [join $saves]\n"
 if {$xtrtol ne ""} {
     append deck "set xtrtol=$xtrtol\n"
-}
-if {$event_save ne ""} {
-    append deck "esave $event_save\n"
 }
 if {$slice} {
     append deck "rusage all\n"

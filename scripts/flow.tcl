@@ -73,23 +73,53 @@ proc target_system {} {
     }
 }
 
-# CPU of the search and 20 switching clocks after DONE, both corners at once.
-# signoff sim exits non-zero here, since a slice leaves the level rows without
-# a value, so the slice is judged by its own cpu_s figures.
+# The search and 20 switching clocks after DONE at density 1/2, at each
+# corner with the system bench's own step control and with the plain one
+# (TMAX 50 ns and xtrtol 7 throughout), all six side by side. signoff sim
+# exits non-zero here, since a slice leaves the level rows without a value,
+# so each slice is judged by the figures that it prints.
 proc target_slice {} {
     require signoff
-    set ::env(ESSTILT_SLICE) 1
-    set command {signoff sim signoff/esstilt.toml system --corner tt,slow_cold --at density=4 -j 2 --out build/signoff/slice}
-    puts "+ [join $command]"
-    catch {exec {*}$command 2>@1} output
-    unset ::env(ESSTILT_SLICE)
-    puts $output
-    foreach corner {tt slow_cold} {
-        set pattern [string map [list CORNER $corner] {^system CORNER density=4\S*: .*cpu_s=([0-9.eE+-]+)}]
-        if {![regexp -line $pattern $output -> seconds]} {
-            error "flow: the slice at $corner printed no cpu_s"
+    set corners {tt slow_cold fast_hot}
+    set pipes {}
+    foreach {variant settings} {own {} plain {ESSTILT_TMAX=50n ESSTILT_LATE_XTRTOL=}} {
+        set command [list env ESSTILT_SLICE=1 {*}$settings signoff sim signoff/esstilt.toml system \
+            --corner [join $corners ,] --at density=4 -j 3 --out build/signoff/slice_$variant]
+        puts "+ [join $command]"
+        dict set pipes $variant [open "|$command 2>@1" r]
+    }
+    set figures [dict create]
+    dict for {variant pipe} $pipes {
+        set output [read $pipe]
+        catch {close $pipe}
+        puts $output
+    }
+    foreach variant [dict keys $pipes] {
+        foreach corner $corners {
+            set log build/signoff/slice_$variant/spec/system/${corner}_density_4.0/command.log
+            if {![file exists $log]} {
+                error "flow: the $variant slice at $corner left no log"
+            }
+            set channel [open $log r]
+            set text [read $channel]
+            close $channel
+            foreach name {cpu_s trim_code clock_points search_points level_v} {
+                if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+                    error "flow: the $variant slice at $corner printed no $name"
+                }
+                dict set figures $variant $corner $name $value
+            }
         }
-        puts "slice $corner: $seconds s of ngspice CPU for 86 us of search and 20 switching clocks"
+    }
+    foreach corner $corners {
+        set own [dict get $figures own $corner]
+        set plain [dict get $figures plain $corner]
+        puts [format "slice %-9s CPU %.0f s against %.0f s plain (%.1f%%), %.1f against %.1f points a switching clock, code %s against %s, level %.3f mV from plain" \
+            $corner [dict get $own cpu_s] [dict get $plain cpu_s] \
+            [expr {100.0 * [dict get $own cpu_s] / [dict get $plain cpu_s]}] \
+            [dict get $own clock_points] [dict get $plain clock_points] \
+            [dict get $own trim_code] [dict get $plain trim_code] \
+            [expr {1e3 * abs([dict get $own level_v] - [dict get $plain level_v])}]]
     }
 }
 
