@@ -20,7 +20,9 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 #   both:       the current into A less the current into B within 2.56 uA
 #               (1% of full scale) of the taps' signed sum of P and N, since
 #               a tap at 1 sends P into A and draws N out of B
-#   both:       I_REF at 10 uA within 20%
+#   both:       I_REF within 1% of V(VREF) / R_REF, with V(VREF) at the
+#               bias block's input and R_REF as the voltage across it over
+#               its current
 set dir [bench::run_dir]
 set root $bench::root
 
@@ -116,7 +118,10 @@ foreach variant {fs mid} mid {0 1} {
     append deck "let op_iref = @r.xdut.xbias.xrref0.x0.rbody\[i\] * 1e6\n"
     append deck "let op_rf = abs((v(xdut.a) - v(outn)) / @r.xdut.xtia.xrfa.x0.rbody\[i\])\n"
     append deck "let op_va = v(xdut.a)\nlet op_vb = v(xdut.b)\n"
-    set names {op_vdiff op_iref op_rf op_va op_vb}
+    append deck "let op_vref = v(vref)\n"
+    append deck "let op_rref = (v(xdut.xbias.fb) - v(vss)) / @r.xdut.xbias.xrref0.x0.rbody\[i\]\n"
+    set op_names {op_vdiff op_iref op_rf op_va op_vb op_vref op_rref}
+    set names $op_names
     for {set k 0} {$k < 32} {incr k} {
         set cell xs1_$k
         foreach name {xspa xspb xspv xsna xsnb xsnv} {
@@ -125,8 +130,8 @@ foreach variant {fs mid} mid {0 1} {
         }
     }
     set values_path [file join $dir op_$variant.txt]
-    append deck "print [lrange $names 0 4] > $values_path\n"
-    foreach {a b c d e f} [lrange $names 5 end] {
+    append deck "print $op_names > $values_path\n"
+    foreach {a b c d e f} [lrange $names [llength $op_names] end] {
         append deck "print $a $b $c $d $e $f >> $values_path\n"
     }
     append deck "noise v(outp,outn) VREFS dec 25 1 100k\nsetplot noise1\n"
@@ -163,14 +168,15 @@ foreach variant {fs mid} mid {0 1} {
     set vdiff [dict get $values op_vdiff]
     set iref  [dict get $values op_iref]
     set rf    [dict get $values op_rf]
+    set iref_expected [expr {1e6 * [dict get $values op_vref] / [dict get $values op_rref]}]
     if {$mid} {
         set target 0.0
     } else {
         set target [expr {$rf * $tap_sum}]
     }
-    puts [format "noise: %s op OUTP - OUTN %.5f V, target %.5f V, R_F %.1f Ohm, tap sum %.3f uA, steered %.3f uA, delivered %.3f uA, I_REF %.3f uA" \
-        $variant $vdiff $target $rf [expr {$tap_sum * 1e6}] [expr {$steered * 1e6}] [expr {$delivered * 1e6}] $iref]
-    if {abs($vdiff - $target) > 0.016 || abs($steered - $tap_sum) > 2.56e-6 || abs($iref - 10.0) > 2.0} {
+    puts [format "noise: %s op OUTP - OUTN %.5f V, target %.5f V, R_F %.1f Ohm, tap sum %.3f uA, steered %.3f uA, delivered %.3f uA, I_REF %.3f uA, V(VREF) / R_REF %.3f uA" \
+        $variant $vdiff $target $rf [expr {$tap_sum * 1e6}] [expr {$steered * 1e6}] [expr {$delivered * 1e6}] $iref $iref_expected]
+    if {abs($vdiff - $target) > 0.016 || abs($steered - $tap_sum) > 2.56e-6 || abs($iref - $iref_expected) > 0.01 * $iref_expected} {
         error "noise: $variant operating point is off, so no figure is printed"
     }
     set record [measure::read_table [file join $dir noise_$variant.txt]]
