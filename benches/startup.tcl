@@ -8,7 +8,9 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # RST_N stays low, so CAL holds every generator on A and the output rests
 # near zero. I_REF is read as the voltage across R_REF, which must stay within
 # 1% of its final value, and each of the output difference and common mode
-# within 1% of full scale (16 mV).
+# within 1% of full scale (16 mV). The final levels must then be those of the
+# operating point, since an amplifier resting with both outputs at VSS also
+# stops moving.
 set stop_time 29.5e-6
 set final_span 1e-6
 
@@ -36,17 +38,27 @@ set record [measure::read_table $dir/record.txt]
 set times  [measure::column $record time]
 bench::judge_reversals [bench::logic_inputs $record [bench::env_number SIGNOFF_VDD]]
 set start  [expr {$stop_time - $final_span}]
+set finals [dict create]
 set latest 0.0
 foreach {name band} {vrref 0.01 vdiff 0.016 vcm 0.016} {
     set values [measure::column $record $name]
     set final [measure::window_mean $times $values $start $stop_time]
+    dict set finals $name $final
     if {$name eq "vrref"} {
         set band [expr {$band * $final}]
-        bench::figure iref_final_v $final
     }
     set latest [expr {max($latest, [measure::last_outside $times $values $final $band])}]
 }
 if {$latest > $start} {
     error "startup: still moving in the last microsecond of the record"
 }
+
+# V_REF of the harness
+set vdd [bench::env_number SIGNOFF_VDD]
+measure::startup_levels $vdd [dict get $finals vcm] [dict get $finals vdiff] \
+    [dict get $finals vrref] 0.5
+
 bench::figure settle_us [expr {$latest * 1e6}]
+bench::figure vcm_error_mv [expr {([dict get $finals vcm] - $vdd / 2) * 1e3}]
+bench::figure vdiff_mv [expr {[dict get $finals vdiff] * 1e3}]
+bench::figure vrref_v [dict get $finals vrref]

@@ -5,7 +5,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table column window_mean clock_means settle_time \
-        crossings gaps integrate_noise window_min last_outside
+        crossings gaps integrate_noise window_min last_outside check_levels \
+        startup_levels
 }
 
 # ----------------------------------------------------------------------------
@@ -167,6 +168,46 @@ proc measure::last_outside {times values final band} {
         }
     }
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Final levels
+# ----------------------------------------------------------------------------
+# Each check is a name, a value, its target and the band either side. A value
+# that is missing or not a number fails like one outside its band, and one
+# error names every miss.
+proc measure::check_levels {checks} {
+    set misses {}
+    foreach check $checks {
+        if {[llength $check] != 4} {
+            error "measure: level check '$check' is not a name, value, target and band"
+        }
+        lassign $check name value target band
+        if {![string is double -strict $target] || ![string is double -strict $band] || !($band > 0)} {
+            error "measure: level $name has target '$target' and band '$band'"
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            lappend misses "$name is '$value', not a number"
+        } elseif {abs($value - $target) > $band} {
+            lappend misses [format "%s is %.6g, more than %.6g from %.6g" $name $value $band $target]
+        }
+    }
+    if {[llength $misses]} {
+        error "measure: [join $misses {, }]"
+    }
+}
+
+# Start-up ends with the output common mode at half the supply and the output
+# difference at zero, each within 16 mV (1% of full scale), and V(RREF)
+# within 1% of V_REF.
+proc measure::startup_levels {vdd vcm vdiff vrref vref} {
+    if {![string is double -strict $vdd] || ![string is double -strict $vref]} {
+        error "measure: start-up levels need the supply and V_REF, not '$vdd' and '$vref'"
+    }
+    check_levels [list \
+        [list "output common mode" $vcm [expr {$vdd / 2}] 0.016] \
+        [list "output difference" $vdiff 0.0 0.016] \
+        [list "V(RREF)" $vrref $vref [expr {0.01 * $vref}]]]
 }
 
 # ----------------------------------------------------------------------------

@@ -81,6 +81,46 @@ runner::case settle_no_step_fails {
 }
 
 # ----------------------------------------------------------------------------
+# Final levels
+# ----------------------------------------------------------------------------
+runner::case startup_levels_at_the_operating_point_pass {
+    measure::startup_levels 1.8 0.905 -0.003 0.4985 0.5
+    measure::startup_levels 1.71 0.84 0.0155 0.5045 0.5
+}
+
+runner::case startup_outputs_at_vss_fail {
+    runner::fails {measure::startup_levels 1.8 0.0 0.0 0.4985 0.5} "output common mode is 0,"
+}
+
+runner::case startup_bad_level_first_or_last_fails {
+    runner::fails {measure::startup_levels 1.8 0.88 0.0 0.5 0.5} "output common mode is 0.88,"
+    runner::fails {measure::startup_levels 1.8 0.9 0.0 0.494 0.5} "V(RREF) is 0.494,"
+    runner::fails {measure::startup_levels 1.8 0.9 -0.017 0.5 0.5} "output difference is -0.017,"
+    runner::fails {measure::startup_levels 1.8 0.9 0.017 0.5 0.5} "output difference is 0.017,"
+}
+
+runner::case startup_missing_level_fails {
+    runner::fails {measure::startup_levels 1.8 {} 0.0 0.5 0.5} "output common mode is '', not a number"
+    runner::fails {measure::startup_levels 1.8 0.9 0.0 {} 0.5} "V(RREF) is '', not a number"
+    runner::fails {measure::startup_levels {} 0.9 0.0 0.5 0.5} "need the supply"
+}
+
+runner::case levels_good_and_bad_in_both_orders {
+    set good {good 1.0 1.0 0.01}
+    set bad {bad 1.1 1.0 0.01}
+    measure::check_levels [list $good $good]
+    runner::fails {measure::check_levels [list $good $bad]} "bad is 1.1,"
+    runner::fails {measure::check_levels [list $bad $good]} "bad is 1.1,"
+}
+
+runner::case levels_missing_value_fails {
+    runner::fails {measure::check_levels {{level 1.0 0.01}}} "not a name, value, target and band"
+    runner::fails {measure::check_levels {{level {} 1.0 0.01}}} "not a number"
+    runner::fails {measure::check_levels {{level NaN 1.0 0.01}}} "not a number"
+    runner::fails {measure::check_levels {{level 1.0 1.0 0}}} "band"
+}
+
+# ----------------------------------------------------------------------------
 # Worst values
 # ----------------------------------------------------------------------------
 runner::case window_min_both_orders {
