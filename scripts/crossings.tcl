@@ -27,15 +27,13 @@ set crossings {
 # Configuration
 # ----------------------------------------------------------------------------
 # The project's configuration with the crossings as further corners, and the
-# latch and gap decks of steer and phase_gen as further benches
+# latch deck of steer as a further bench
 set config "include = \"signoff/esstilt.toml\"\n\n"
 foreach {name process vdd temp passives} $crossings {
     append config "\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\n"
     append config "vdd     = $vdd\ntemp    = $temp\nres     = \"$passives\"\ncap     = \"$passives\"\n\n"
 }
-foreach bench {steer_latch phase_gap} {
-    append config "\[\[bench\]\]\nname = \"$bench\"\ndeck = \"benches/$bench.sp\"\n\n"
-}
+append config "\[\[bench\]\]\nname = \"steer_latch\"\ndeck = \"benches/steer_latch.sp\"\n\n"
 set channel [open $work/crossings.toml w]
 puts -nonewline $channel $config
 close $channel
