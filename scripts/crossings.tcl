@@ -26,17 +26,23 @@ set crossings {
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
-# The project's configuration with the crossings as further corners, and the
-# latch deck of steer as a further bench
-set config "include = \"signoff/esstilt.toml\"\n\n"
-foreach {name process vdd temp passives} $crossings {
-    append config "\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\n"
-    append config "vdd     = $vdd\ntemp    = $temp\nres     = \"$passives\"\ncap     = \"$passives\"\n\n"
+# Each of the project's configurations with the crossings as further
+# corners, and the latch deck of steer as a further bench of the models
+# configuration
+proc write_config {path included extra} {
+    global crossings
+    set config "include = \"$included\"\n\n"
+    foreach {name process vdd temp passives} $crossings {
+        append config "\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\n"
+        append config "vdd     = $vdd\ntemp    = $temp\nres     = \"$passives\"\ncap     = \"$passives\"\n\n"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel "$config$extra"
+    close $channel
 }
-append config "\[\[bench\]\]\nname = \"steer_latch\"\ndeck = \"benches/steer_latch.sp\"\n\n"
-set channel [open $work/crossings.toml w]
-puts -nonewline $channel $config
-close $channel
+write_config $work/crossings.toml signoff/esstilt.toml \
+    "\[\[bench\]\]\nname = \"steer_latch\"\ndeck = \"benches/steer_latch.sp\"\n"
+write_config $work/array_crossings.toml signoff/gen_array.toml ""
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -76,8 +82,9 @@ set pipe [open "|$system 2>@1" r]
 
 set rest [expr {max($jobs - 2, 1)}]
 sim gates $work/crossings.toml steer_latch phase_gap --corner tt,slow_cold,fast_hot,$names -j $rest
-sim short $work/crossings.toml noise calib tia_loop bias_loop startup \
+sim short $work/crossings.toml noise calib calib_hold tia_loop bias_loop startup \
     --corner $names --samples 0 -j $rest
+sim array $work/array_crossings.toml noise --corner $names -j $rest
 sim comparator $work/crossings.toml comparator --corner $names -j $rest
 sim calib_samples signoff/esstilt.toml calib --corner fast_hot,slow_cold -j $rest
 
