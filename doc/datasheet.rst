@@ -84,9 +84,10 @@ at the start of its idle half and both halves of a period carry the same code
 with one clock of latency. A latch in each steer cell is transparent while its
 own phase is low, so the data of a bench never changes while it delivers. Its
 feedback gate conducts only while the phase is high, so a write never meets an
-opposing device. All four switch gates of a cell, the data switches to A and B
-and the switches to VCM, are driven through one matched decode stage from the
-phase lines, so the non-overlap reaches them whole.
+opposing device. Every switch gate of a cell, those of the data switches to A
+and B and those of the switches to VCM, is driven through one decode gate from
+the phase lines, and each gate's pull-up and pull-down match those of the
+B-side gate of its polarity, so the non-overlap reaches them whole.
 
 3.2 Start-up search
 ~~~~~~~~~~~~~~~~~~~
@@ -103,8 +104,9 @@ output is R_F times the net P minus N current, 4 mV for each 0.5% trim step.
    * - 1 to 16
      - settling slot at TRIM 16, so that an output left from operation decays
    * - 17 to 96
-     - five trial slots, MSB first: the bit is set, CMPCLK pulses in the 16th
-       clock, and the bit is kept if CMP is high
+     - five trial slots, MSB first: the bit is set, the output settles for
+       15 clocks, CMPCLK pulses in the 16th clock, and the bit is kept if CMP
+       is high
    * - 96
      - TRIMH rises with the fifth decision and rounds the truncating search
    * - 97 to 112
@@ -309,15 +311,20 @@ inner diffusion with its cascode. The eight active rows are N P P N N P P N
 from top to bottom, mirrored about the middle tap strip, so the bench's P
 total and N total share the array's centroid. A ring of 72 dummies with
 every terminal tied to its supply surrounds them, with three substrate and
-two well tap strips. The four bias lines are shared buses, and each pair's P
-and N outputs run side by side on equal metal3 tracks to the top or bottom
-edge, where all 70 ports are labelled.
+two well tap strips. Every P diffusion lies at least 2 um inside its n-well
+edge, so that the well proximity effect, which the kit's models do not carry
+and extraction does not see, leaves the P units as it leaves the undrawn P
+master. The four bias lines are shared buses, and each pair's P and N outputs
+run side by side on equal metal3 tracks to the top or bottom edge. VDD and
+VSS are ports on the straps at both ends, so that the supply is fed from
+both sides of the taps, and the 70 ports carry 72 labels.
 
-The array measures 134.8 um by 60.0 um (8,088 um2). ``signoff run
+The array measures 134.8 um by 66.0 um (8,896.8 um2). ``signoff run
 signoff/gen_array.toml`` finds no DRC error in the kit's KLayout deck or in
 Magic's full rules, and LVS matches 128 devices and 70 ports. The extraction
-is capacitance only. The table below gives its capacitance on the main nets
-of one array, coupling included.
+is capacitance only, so the supply slope that the two-ended feed removes is
+not simulated. The table below gives its capacitance on the main nets of one
+array, coupling included.
 
 .. list-table::
    :header-rows: 1
@@ -325,13 +332,13 @@ of one array, coupling included.
    * - Net
      - Capacitance (fF)
    * - P_k, N_k (outer and inner columns)
-     - 5.1 to 6.3
+     - 5.3 to 6.6
    * - internal generator drains
      - 1.1 to 1.3
    * - VBP, VCP, VBN, VCN
-     - 192, 141, 266, 144
+     - 191, 130, 263, 134
    * - VDD, VSS
-     - 509, 608
+     - 636, 692
 
 Every whole-circuit bench simulates this extraction in place of the
 schematic array.

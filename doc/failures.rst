@@ -220,6 +220,15 @@ the gap, so the gap stands unmet in signoff/pending with its figures, and the
 plain clock is back. The gap deck, at a 0.1 ns step limit, holds 1.58 ns to 1.70 ns at
 fast_hot.
 
+The gap deck is now a bench of ``signoff run signoff/esstilt.toml`` with two
+rows of the project's own (shortest gap at least 1.5 ns, longest at most
+3 ns) at every corner, and the pending item is closed by those rows. With the
+GNA pull-down matched to the other gates (entry 26) it reads 1.620 ns to
+1.711 ns at fast_hot, 2.05 ns to 2.19 ns at tt and 2.73 ns to 2.88 ns at
+slow_cold (``signoff sim`` of a3c6104). The system bench still prints its own
+reading with the longest step that holds a gap's edge, which is no figure of
+a row.
+
 17. I_REF outside the noise bench's window at ff_res_high
 ---------------------------------------------------------
 
@@ -278,3 +287,64 @@ longest records, passed the system bench's time-out of 60 minutes and were
 stopped (clean-clone CI run of 70898f0). The time-out is now 90 minutes, which
 still stops a hung run. The lasting cure is a cheaper system run
 (doc/speed.rst, section 6).
+
+22. The search's decisions moved with the step control
+------------------------------------------------------
+
+The search ended on code 15.5 at tt with the plain settings but on 14.5,
+11.5, 25.5 and 20.5 with looser truncation-error control (xtrtol of 14, 20
+and 28, and chgtol=1e-13). The search alone at tt with chgtol=1e-13 and a
+TMAX of 100 ns, with the comparator's nodes saved, took the third decision
+high at -15.8 mV. Its evaluation took two steps of 0.31 ns and 0.38 ns: the
+StrongARM's drains fell from 2.26 V to about 1 V in one, both latch outputs
+fell to about 1.05 V in the next, and the SR latch and CMP then rang by
+0.05 V about their levels. CMP then held for 500 ns and the logic read it as
+it stood, so the bridge and the logic's sampling were not at fault. The plain
+run took the same evaluation in six steps of 0.12 ns to 0.25 ns. The system
+bench therefore keeps the plain truncation-error control through the search
+and loosens it only from a stop after the last decision (doc/speed.rst,
+section 7).
+
+23. A resumed run was taken for a failed one
+--------------------------------------------
+
+The first system slices that stopped after the search and resumed with a
+looser xtrtol printed no figure, although ngspice had finished them. ngspice
+reports each stop condition as 'tran simulation interrupted', and
+``bench::run_ngspice`` refused every log that held such a line. It now takes
+the number of stop conditions in the deck and requires exactly as many stops
+and pauses in the log, so a run that is interrupted otherwise still fails.
+
+24. Held trim codes had not settled
+-----------------------------------
+
+The first run of the calib_hold bench at tt, with holds of 16 us, stopped on
+its own check, because the imbalance at 85 C moved from 0.033% to 0.109%
+between its last two 2 us windows. A 40 us hold showed the imbalance still
+moving by about 0.25 points between 16 us and 28 us, and flat after that.
+Each hold now runs 36 us, and its last two windows must agree within 0.02
+points. Why the held bias takes that long was not measured.
+
+25. TIA loop bench fell back to a transient operating point
+-----------------------------------------------------------
+
+With the bias block in the tia_loop deck and the sparse solver, some
+operating points at slow_cold fell back to ngspice's transient operating
+point. On the copy with the planted Miller fault that point left the outputs
+0.35 V to 0.6 V above VCM, so the bench refused to print. With KLU every
+operating point of the deck converged directly, healthy and faulted, at all
+three corners, and the bench checks the operating point of each of its ac
+analyses before it prints.
+
+26. N to A turned off later than the other switches
+---------------------------------------------------
+
+GNA pulled down through two W=0.42 devices in series, where GNB and GNV pull
+down through one, so the N switch to A turned off later than its neighbours,
+and the comment that every switch gate sees one delay was not true of that
+edge. The three devices of the stack are now W=0.84, which matches a single
+W=0.42 pull-down. In the gap deck the shortest gaps stayed where they were
+(1.620 ns at fast_hot) and the longest grew by 0.03 ns to 0.04 ns at every
+corner, to 2.19 ns, 2.88 ns and 1.71 ns at tt, slow_cold and fast_hot
+(``signoff sim`` of 0f51829 without the change against a3c6104 with it).
+

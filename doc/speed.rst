@@ -16,6 +16,58 @@ half of them within 25 ns of a clock edge, 4 Newton iterations a point and 69%
 of the analysis in device loads. Nine system runs (three densities at three
 corners) make up about four fifths of the CPU of CI.
 
+The table below gives ``make slice`` figures of commit 1448746 (the search and
+20 switching clocks at density 1/2), six slices side by side on 8 cores, read
+from ``rusage all`` before and after the transient and from the record's own
+time points. A point counts as near an edge when it falls in the 5 ns after
+either clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ngspice CPU (s)
+     - 337
+     - 341
+     - 299
+   * - time points in the search, up to DONE
+     - 2,107
+     - 2,097
+     - 2,074
+   * - time points a switching clock
+     - 120.2
+     - 126.9
+     - 119.4
+   * - of which near the two clock edges
+     - 83.8
+     - 84.6
+     - 84.8
+   * - Newton iterations a time point
+     - 4.82
+     - 4.69
+     - 4.22
+   * - rejected time points in the slice
+     - 783
+     - 828
+     - 709
+   * - program size before the transient (MB)
+     - 2,551
+     - 2,551
+     - 2,551
+   * - program size after the transient, and largest (MB)
+     - 2,576, 2,660
+     - 2,576, 2,661
+     - 2,576, 2,660
+
+The memory is taken while the netlist is read and expanded, not during the
+transient, so ``esave none``, tried on the slices of attempt 1 below, changed
+it by under 2 MB and is not used. Of the time, a search point costs about
+0.05 s and a switching point about 0.09 s (the two solved from the plain and
+attempt 1 slices at tt).
+
 2. Simulator settings
 ---------------------
 
@@ -215,3 +267,156 @@ times the aim of 12,000 s of CPU, which is not met, so the cost of a system
 run is the next thing to cut: its switching clocks, with
 the time step restarting at about 1 ps at the clock's ramp and at each
 bridge edge.
+
+7. Step control after the search
+--------------------------------
+
+A looser truncation-error control takes fewer steps through each switching
+burst, but it moved the search's decisions (doc/failures.rst, entry 22). The
+system bench therefore stops 6.5 us after the last decision of the search
+and 0.5 us before the analog clock starts, and resumes with a larger xtrtol, which
+ngspice applies on the resume. An ``option chgtol`` or ``option reltol``
+given at the stop is not applied, because the resumed analysis keeps the
+tolerances of its start. The TMAX of the whole run is raised too, which
+thins the search, where nothing switches.
+
+Each attempt below was a set of ``make slice`` runs beside slices of commit
+1448746 in the same wave on this 8-core machine, since one slice of 1448746
+took 299 s to 336 s at fast_hot from wave to wave. The level is the mean of
+OUTP - OUTN over the last ten clocks, against the plain slice of the same
+circuit (1448746 for attempt 1, and the commit with the matched GNA pull-down
+for the others, whose plain slices differ from 1448746 by 0.05 mV, 0.13 mV and
+0.03 mV at tt, slow_cold and fast_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - CPU (s)
+     - Share of 1448746
+     - Points a switching clock
+     - Search points
+     - Code
+     - Level from plain (mV)
+   * - attempt 1: TMAX 200 ns, xtrtol 14 after the search
+     - tt, slow_cold, fast_hot
+     - 221, 224, 197
+     - 65.5%, 65.7%, 65.8%
+     - 93.2, 94.0, 83.8
+     - 882, 884, 844
+     - 15.5
+     - 0.12, 0.08, 0.07
+   * - attempt 2: TMAX 500 ns, xtrtol 14 after the search (adopted)
+     - tt, slow_cold, fast_hot
+     - 229, 234, 219 and 183
+     - 61.9%, 62.3%, 65.3% and 63.8%
+     - 91.4, 93.5, 84.7
+     - 649, 646, 631
+     - 15.5
+     - 0.03, 0.01, 0.05
+   * - attempt 3: TMAX 500 ns, xtrtol 20 after the search
+     - tt, slow_cold, fast_hot
+     - 204, 248, 196
+     - 55.3%, 63.7%, 60.1%
+     - 79.7, 87.0, 75.3
+     - 649, 642, 631
+     - 15.5
+     - 0.13, 0.01, 0.09
+   * - TMAX 500 ns, xtrtol 17 after the search
+     - tt, slow_cold, fast_hot
+     - 214, 210, 209
+     - 61.9%, 62.3%, 67.1%
+     - 85.0, 91.6, 89.4
+     - 649, 651, 631
+     - 15.5
+     - 0.13, 0.10, 0.07
+   * - TMAX 1 us, xtrtol 14 after the search
+     - fast_hot
+     - 226
+     - 68.5%
+     - 84.5
+     - 575
+     - 15.5
+     - 0.06
+
+Attempt 2 is the system bench's setting. It is the only one whose levels lie
+within 0.1 mV of the plain slices at every corner, and it meets the 65% of
+the slices of 1448746 at tt and slow_cold. At fast_hot it took 65.3% in one
+wave and 63.8% in a second, so the 65% bar is met there in one of two waves
+only. No setting reached the aim of 50%. Past xtrtol 14 the switching clocks
+do not grow cheaper in step with the tolerance (xtrtol 17 took more points
+than 14 at fast_hot), and TMAX beyond 500 ns thins the search no further than
+its events allow.
+
+The search keeps its decisions under the adopted TMAX. The output difference
+before each of the five decisions, read from the slices, lies within 0.16 mV
+of the plain slice at every corner, and every decision and the final code 15.5
+are the same. The first decision falls within about 1 mV of the comparator's
+threshold at every corner (from -1.3 mV to +1.0 mV, where the comparator
+reads low, against +2.6 mV for the smallest input read high), so it is the
+decision most exposed to integration error.
+
+The plain control is itself converged through the search. The search alone
+with xtrtol 3.5 from the start took the same five decisions as the plain
+slices at all three corners, with the output before each within 0.16 mV, as
+the table below gives (output difference in mV, mean of the clock before
+CMPCLK rises).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Decision 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - Code
+   * - tt, plain
+     - 0.544
+     - 32.239
+     - 16.808
+     - 8.634
+     - 4.607
+     - 15.5
+   * - tt, xtrtol 3.5
+     - 0.580
+     - 32.328
+     - 16.799
+     - 8.650
+     - 4.585
+     - 15.5
+   * - slow_cold, plain
+     - 1.018
+     - 32.163
+     - 17.465
+     - 9.310
+     - 5.231
+     - 15.5
+   * - slow_cold, xtrtol 3.5
+     - 0.858
+     - 32.120
+     - 17.546
+     - 9.338
+     - 5.185
+     - 15.5
+   * - fast_hot, plain
+     - -1.015
+     - 30.784
+     - 14.794
+     - 6.703
+     - 2.673
+     - 15.5
+   * - fast_hot, xtrtol 3.5
+     - -1.152
+     - 30.814
+     - 14.794
+     - 6.697
+     - 2.662
+     - 15.5
+
+The xtrtol 3.5 runs took 151 s, 151 s and 144 s of CPU for the search alone,
+against 130 s for the plain search at tt. The plain runs here are slices of
+1448746, and the xtrtol 3.5 runs hold the same circuit.
+
