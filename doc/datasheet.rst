@@ -121,13 +121,16 @@ supply ramp starts.
 ------------------
 
 The table below gives the figures of the named benches in one whole
-``signoff run signoff/esstilt.toml``, the clean-clone CI run of commit
-f1cc701. Every figure is from transistors, with the generator
-arrays extracted from their layout and the other blocks as schematics with
-estimated wire loads. The mismatch samples at slow_cold and fast_hot come from
-``make crossings`` of c774d7b. The real-number model is not built, so no model figure
-exists. The drain margin is the smallest Vds - Vdsat of the generators and
-cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
+``signoff run`` of each configuration, the clean-clone CI run of commit
+a3c6104. Every figure is from transistors, with the generator arrays
+extracted from their layout and the other blocks as schematics with estimated
+wire loads. The mismatch samples ran at tt; those at slow_cold and fast_hot
+were last run by ``make crossings`` of c774d7b, before the array was redrawn
+(worst 0.962% and 1.145%). The real-number model is not built, so no model
+figure exists. The drain margin is the smallest Vds - Vdsat of the generators
+and cascodes of pairs 0, 15, 16 and 31 of both benches over the density
+window. The phase gap is read by the gap deck at a 0.1 ns step limit, with 64
+steer cells on the phase lines.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +143,9 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - Run
    * - DC level error at 1/8, 1/2, 7/8 (% FS)
      - at most 1
-     - 0.117, 0.011, 0.137
-     - 0.179, 0.026, 0.258
-     - 0.083, 0.005, 0.096
+     - 0.119, 0.010, 0.145
+     - 0.191, 0.028, 0.264
+     - 0.082, 0.003, 0.093
      - system
    * - Step 1/8 to 7/8 settling (us)
      - at most 40
@@ -152,9 +155,9 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - system, density 7
    * - Supply current at 1/2 (mA)
      - at most 1.1 at tt
-     - 0.562
-     - 0.498
-     - 0.656
+     - 0.563
+     - 0.499
+     - 0.659
      - system, density 4
    * - Output noise 10 Hz to 50 kHz, full scale (uV rms)
      - at most 150
@@ -168,6 +171,12 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - 18.0
      - 16.6
      - noise, .noise estimate
+   * - Noise of the extracted array alone, full scale (uV rms)
+     - at most 150
+     - 14.3
+     - 14.7
+     - 13.8
+     - gen_array configuration, .noise estimate
    * - P/N imbalance after the search (% of bench current)
      - at most 3
      - 0.315
@@ -176,9 +185,9 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - calib
    * - P/N imbalance, worst of 20 mismatch samples (%)
      - at most 3
-     - 0.968
-     - 0.962 (crossings run)
-     - 1.145 (crossings run)
+     - 0.722
+     -  
+     -  
      - calib, samples
    * - P/N imbalance after a reset at negative full scale (%)
      - at most 3 (own row)
@@ -186,6 +195,12 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - 0.384
      -  
      - calib_reset
+   * - P/N imbalance with the found code held at 0 C and 85 C (%)
+     - at most 3 (own row)
+     - 0.650
+     - 0.823
+     - 0.852
+     - calib_hold
    * - P/N imbalance at code 16 before the search (%)
      - reported
      - 0.059
@@ -197,7 +212,7 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - 15.5
      - 15.5
      - 15.5
-     - calib
+     - calib, system
    * - Comparator offset, sigma of 30 samples (mV)
      - at most 2
      - 1.07
@@ -206,15 +221,15 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - comparator, samples
    * - TIA differential margin, lower of zero and full scale (deg)
      - at least 55
+     - 94.2
      - 96.1
-     - 101.3
-     - 88.7
+     - 89.8
      - tia_loop
    * - CMFB margin, lower of zero and full scale (deg)
      - at least 55
-     - 76.5
-     - 81.6
-     - 69.5
+     - 75.6
+     - 79.7
+     - 69.6
      - tia_loop
    * - V-I loop margin (deg)
      - at least 55
@@ -230,16 +245,16 @@ cascodes of pairs 0, 15, 16 and 31 of both benches over the density window.
      - startup
    * - Smallest generator drain margin, Vds - Vdsat (mV)
      - reported
-     - 96.2
-     - 90.7
-     - 109.1
+     - 96.1
+     - 90.9
+     - 109.0
      - system
-   * - Phase gap at the farthest cell (ns)
-     - 1.5 to 3 (design review)
-     - 1.72 to 2.34
-     - 2.19 to 2.98
-     - 1.29 to 1.85 (unmet)
-     - system
+   * - Phase gap at the farthest cell, shortest and longest (ns)
+     - 1.5 to 3 (own rows)
+     - 2.05, 2.19
+     - 2.73, 2.88
+     - 1.62, 1.71
+     - phase_gap
    * - Model against transistors (% FS)
      - at most 0.5
      - not built

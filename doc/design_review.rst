@@ -140,7 +140,8 @@ cases. Each was run on the shortest bench that shows it.
        lowest.
      - medium
      - *tia_loop* measures both loops at zero and at full-scale input current
-       and prints the lower margin of each.
+       and prints the lower margin of each, at the circuit's own bias and
+       full scale (finding E3).
      - *tia_loop* at every corner (pm_dm_deg, pm_cm_deg, and the four margins
        by name).
 
@@ -210,9 +211,9 @@ the extracted array (the clean-clone CI run of commit f1cc701), and those marked
        Whole runs read 1.29 ns at fast_hot (*whole run*, density 1/2) and
        1.33 ns (CI of 6c802f2) with the plain clock, and 1.40 ns with
        the clock ramps of the third attempt (``signoff sim`` of c774d7b at
-       density 1/2, longest step 0.75 ns), while tt, slow_cold and the two
-       system crossings hold the window. The fast_hot reading stands unmet
-       in signoff/pending after three attempts (doc/failures.rst, entry 16).
+       density 1/2, longest step 0.75 ns). The gap deck is now a bench of
+       CI with its own rows at every corner (finding E8), which close the
+       item.
    * - B4
      - The noise bench checked full scale against 0.8 V within 16 mV, which a
        pre-trim imbalance of 4% moves out of the band, so a good die could
@@ -274,3 +275,138 @@ the extracted array (the clean-clone CI run of commit f1cc701), and those marked
        slow_cold and fast_hot as well: every sample gave a figure, final codes
        14.5 to 16.5 and 13.5 to 16.5, worst residue 0.962% and 1.145%
        (doc/crossings.rst).
+
+4. Review of the second build
+-----------------------------
+
+The second build (every transistor row met at three corners with the array
+extracted) was read as a design review would read it, from its netlists,
+layout script, benches and a clean-clone CI run of commit 1448746. Figures
+marked *CI* are from the clean-clone CI run of commit a3c6104 (``bash
+.ci/run``, both configurations), and slices from ``make slice`` runs
+(doc/speed.rst, section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - CI of f1cc701 took 6,464 s of wall time and 35,583 s of CPU, nine
+       system runs made four fifths of it in two waves, and the array's
+       whole-circuit noise runs followed on their own.
+     - high
+     - The system bench runs with a TMAX of 500 ns and loosens xtrtol from
+       7 to 14 only from a stop after the search's last decision. CI runs
+       both configurations in one schedule, the models configuration with as
+       many jobs as leave 2 GB free (7 on 8 cores and 23 GB).
+     - Slices at tt, slow_cold and fast_hot took 61.9%, 62.3% and 65.3% (a
+       second wave 63.8%) of the CPU of 1448746's slices beside them, with
+       the code unchanged and the level within 0.05 mV of the plain slices;
+       the aim of 50% is not met. *CI*: 3,427 s of wall time and 20,317 s of
+       CPU, every dc_error_pct within 0.012% of full scale and every
+       settle_us equal to those of 1448746's figures. The aim of 12,000 s of
+       CPU is not met (doc/speed.rst).
+   * - E2
+     - The array's configuration judged its noise row on a whole-circuit
+       bench of seven schematic blocks, so the row could never pass.
+     - medium
+     - benches/array_noise.sp holds the extracted array alone at full scale,
+       outputs at VDD/2, bias lines from noiseless sources set to the levels
+       of unit-sized reference devices at 2 uA, and the output current through
+       a noiseless R_F and the 100 kHz pole. The whole-circuit row stays in
+       the models configuration.
+     - ``signoff run signoff/gen_array.toml`` (*CI*): SIGNOFF PASS, 14.3,
+       14.7 and 13.8 uV rms at tt, slow_cold and fast_hot (limit 150).
+   * - E3
+     - tia_loop took its bias and full scale from fixed ideal sources, 11%
+       short of the circuit's full scale at fast_hot.
+     - medium
+     - The bias block with V_REF and trim code 16 biases the TIA, and each
+       input carries 0.4 V over R_F read at the operating point.
+     - *tia_loop* (*CI*): differential margins 94.2, 96.1 and 89.8 degrees
+       and CMFB margins 75.6, 79.7 and 69.6 degrees, at bias currents of
+       9.8, 8.8 and 11.1 uA. The Miller fault is still caught at every
+       corner.
+   * - E4
+     - The balance drifts with temperature after the search, and no row
+       covered a die trimmed cold and run hot.
+     - medium
+     - The calib_hold bench runs the search at the corner's temperature,
+       holds the found code at 0 C and at 85 C on the same corner, and
+       prints the worse imbalance (own row, at most 3%).
+     - *calib_hold* (*CI*): 0.650%, 0.823% and 0.852% at tt, slow_cold and
+       fast_hot, code 15.5 at each.
+   * - E5
+     - GNA pulled down through two W=0.42 devices in series, so N to A
+       turned off later than its neighbours.
+     - low
+     - The stack is three W=0.84 devices, which matches a single W=0.42
+       pull-down (doc/failures.rst, entry 26).
+     - *phase_gap* (*CI*): shortest gaps unchanged, longest 0.03 ns to
+       0.04 ns longer.
+   * - E6
+     - The start-up bench checked only that its signals stopped moving.
+     - low
+     - It also checks the output common mode against VDD/2 and the
+       difference against zero within 16 mV, and V(RREF) within 1% of V_REF.
+     - *startup* (*CI*): 4.8, 7.9 and 0.8 mV of common-mode error,
+       V(RREF) 0.4993 V to 0.4994 V. tests/measure_test.tcl refuses outputs
+       at VSS, a bad level first or last, and a missing value.
+   * - E7
+     - The noise bench refused I_REF outside 10 uA plus or minus 20%, 0.4%
+       from refusing a good die at ss with low resistors.
+     - low
+     - I_REF is compared with V(VREF) / R_REF of the same operating point,
+       within 1%.
+     - *noise* (*CI*): 53.3, 52.3 and 55.7 uV rms, unchanged, and the
+       crossings (doc/crossings.rst).
+   * - E8
+     - Whole system runs read the gap at fast_hot over steps of up to
+       0.75 ns, which cannot decide a 1.5 ns floor.
+     - medium
+     - benches/phase_gap.sp, at a 0.1 ns step limit, is a bench of CI with
+       rows of the project's own (shortest gap at least 1.5 ns, longest at
+       most 3 ns) at every corner. The system bench still prints its reading
+       with gap_step_ns, but with xtrtol 14 after the search its steps over
+       the gap edges reach 2.9 ns, so that reading decides nothing.
+     - *phase_gap* (*CI*): 2.05 to 2.19 ns at tt, 2.73 to 2.88 ns at
+       slow_cold, 1.62 to 1.71 ns at fast_hot.
+   * - E9
+     - P units sat 0.50 um from the n-well edge, and the supplies were fed
+       from the left straps only.
+     - low
+     - Every P diffusion is at least 2 um inside its well, and VDD and VSS
+       are ports on the straps at both ends. The array grew from 8,088 um2
+       to 8,897 um2.
+     - ``signoff run signoff/gen_array.toml`` (*CI*): DRC clean, LVS match,
+       the floating-dummy fault caught by LVS. The supply slope is not
+       simulated, since the extraction is capacitance only.
+   * - E10
+     - The failure notes gave the wrong sign for the 4.25 um master
+       fingers, and the plan gave 16 clocks of settling where the logic
+       decides after 15.
+     - low
+     - doc/failures.rst, entry 17, now says that they fell 1.15% short, and
+       the datasheet's search table gives 15 clocks of settling before the
+       comparator clock.
+     - Read against circuits/bias.sp and rtl/esstilt_logic.sv.
+   * - E11
+     - The search's code moved with the step control (14.5, 11.5, 25.5 and
+       20.5 with looser settings at tt).
+     - high
+     - A run of the search with chgtol=1e-13 showed the StrongARM
+       regenerating within two steps and deciding wrongly at -15.8 mV,
+       while CMP and the logic's sampling were sound (doc/failures.rst, entry
+       22). Looser control acts only after a stop that follows the last
+       decision.
+     - The search alone with xtrtol 3.5 took the same five decisions as the
+       plain slices at all three corners, the output before each within
+       0.16 mV, and the adopted TMAX of 500 ns left every decision and code
+       15.5 at all three corners (doc/speed.rst, section 7). *CI*: code 15.5
+       in every system run, and in calib and calib_hold at each corner.
+

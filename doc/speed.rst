@@ -211,6 +211,10 @@ is recorded below.
    * - clean clone of commit f1cc701 (same slower machine)
      - 6,464
      - 35,583
+   * - clean clone of commit a3c6104 (step control after the search, both
+       configurations in one schedule)
+     - 3,427
+     - 20,317
 
 In the run of commit 6c802f2 the nine system runs took 17,133 s of the
 23,644 s, and the machine kept at least 5.5 GB free. The aim of at most
@@ -419,4 +423,62 @@ CMPCLK rises).
 The xtrtol 3.5 runs took 151 s, 151 s and 144 s of CPU for the search alone,
 against 130 s for the plain search at tt. The plain runs here are slices of
 1448746, and the xtrtol 3.5 runs hold the same circuit.
+
+8. CI with the cheaper runs
+---------------------------
+
+The clean-clone CI run of a3c6104 on this 8-core machine passed in 3,427 s of
+wall time with 20,317 s of CPU. The build and ``make test`` took about 3
+minutes, and the sign-off of the models configuration 3,214 s, with the
+array's configuration beside it (its DRC, LVS, extraction, three noise runs
+and fault took under a minute). ``.ci/run`` found 23,673 MB available and
+ran the models configuration seven jobs at a time. The table below gives the
+ngspice CPU of each command bench in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (s)
+   * - system, tt, densities 1, 4, 7
+     - 3
+     - 1,505, 1,492, 1,830
+   * - system, slow_cold, densities 1, 4, 7
+     - 3
+     - 1,684, 1,625, 2,065
+   * - system, fast_hot, densities 1, 4, 7
+     - 3
+     - 1,416, 1,346, 1,489
+   * - noise (settling run and .noise run of both variants, three corners)
+     - 12 ngspice runs
+     - 1,323
+   * - calib, three corners and 20 samples
+     - 23
+     - 2,261
+   * - calib_reset
+     - 1
+     - 700
+   * - calib_hold (search and holds)
+     - 6 ngspice runs
+     - 476
+   * - startup
+     - 3
+     - 117
+
+The deck benches (phase_gap, tia_loop, bias_loop, comparator) print no CPU
+time; a phase_gap run took 143 s to 169 s in ``signoff sim`` and holds
+2.57 GB, as much as a whole-circuit run, and the others take seconds.
+
+The nine system runs took 14,453 s. A plain system run was not repeated on
+this machine, so their cut is known only from the slices (section 7), where
+the switching clocks fell from about 120 time points to about 85 to 94. The
+seven system runs of the first wave ended 24 to 35 minutes after the sign-off
+started, and the last two (fast_hot at densities 4 and 7) started only when
+the first two ended, 24 minutes in, and ended 46 and 50 minutes in, so the second wave of system runs sets the length of
+CI. That is the largest remaining cost. Nine runs would fit in one wave only
+with under about 2.2 GB each, and 2.55 GB of each run is taken while the
+kit's devices are expanded, before the transient. The total CPU is still far
+above the aim of 12,000 s, so a machine of this kind with 2 cores would need
+about three hours.
 
