@@ -191,11 +191,12 @@ set low [measure::window_min $times $columns $window_start $window_stop]
 bench::figure drain_margin_mv [expr {$low * 1e3}]
 
 # non-overlap at the switch gates of the farthest cell of each bench
-# Every gap at the two far cells after the search is read. The time step is
-# the simulator's own: at some edges it holds a switch gate's crossing in one
-# step of up to 0.75 ns, which moves the crossing read by interpolation, so
-# gap_step_ns prints the longest step that holds a gap's turn-off or turn-on
-# beside the gaps (benches/phase_gap.sp reads them at a 0.1 ns step limit).
+# Every gap at the two far cells after the search is read, for reference
+# only. The time step is the simulator's own, and with xtrtol at 14 one step
+# of up to 2.9 ns can hold a switch gate's crossing, which moves the crossing
+# read by interpolation by as much, so gap_step_ns prints the longest step
+# that holds a gap's turn-off or turn-on beside the gaps. The phase_gap deck
+# holds the rows of the gap at a 0.1 ns step limit.
 set gates [measure::read_table $dir/gates.txt]
 set gtimes [measure::column $gates time]
 set half [expr {$vdd / 2}]

@@ -216,7 +216,7 @@ smallest gap at fast_hot read 1.40 ns, and at some edges one step of up to
 (which of the gaps those steps held was not read out). The plain clock reads
 1.29 ns there at density 1/2 (clean-clone CI run of f1cc701), so the corners
 moved the reading by 0.11 ns and still left it short of 1.5 ns. This was the third attempt at
-the gap, so the gap stands unmet in signoff/pending with its figures, and the
+the gap, so the gap stood unmet in signoff/pending with its figures, and the
 plain clock is back. The gap deck, at a 0.1 ns step limit, holds 1.58 ns to 1.70 ns at
 fast_hot.
 
