@@ -11,9 +11,6 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 # With the argument reset, the search runs a second time after the output has
 # been driven to negative full scale (bench::search_timeline).
 set mode [expr {$argc ? [lindex $argv 0] : "power_up"}]
-if {$mode ni {power_up reset}} {
-    error "calib: mode must be power_up or reset, not $mode"
-}
 set timeline  [bench::search_timeline $mode]
 set pre_stop  [dict get $timeline pre_stop]
 set post_stop [dict get $timeline post_stop]

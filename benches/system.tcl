@@ -41,7 +41,7 @@ set late_xtrtol [trial ESSTILT_LATE_XTRTOL 14]
 set late_start  [expr {$done_time - 3 * $period}]
 
 set density  [expr {int(round([bench::env_number SIGNOFF_DENSITY]))}]
-set slice    [expr {[info exists env(ESSTILT_SLICE)] ? $env(ESSTILT_SLICE) : 0}]
+set slice    [trial ESSTILT_SLICE 0]
 if {$density ni {1 4 7}} {
     error "system: density must be 1, 4 or 7 eighths, not $density"
 }
