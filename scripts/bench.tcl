@@ -57,6 +57,98 @@ proc bench::compile_logic {dir} {
     return $output
 }
 
+# A program of the real-number model with the product logic, compiled afresh
+# in the run folder like the logic
+proc bench::compile_model {dir program} {
+    variable root
+    set output [file join $dir $program.vvp]
+    exec iverilog -g2012 -o $output [file join $root rtl esstilt_logic.sv] \
+        [file join $root model esstilt_model.sv] [file join $root model $program.sv]
+    return $output
+}
+
+# Runs a compiled model program with plusargs, its output into log. Returns
+# the output and the program's CPU time. Icarus exits non-zero on $fatal,
+# and any line of error or fatal fails the run as well.
+proc bench::run_model {vvp log plusargs} {
+    set command "TIMEFORMAT='model cpu %U %S' && time vvp -n '$vvp'"
+    foreach argument $plusargs {
+        append command " '+$argument'"
+    }
+    set failed [catch {exec bash -c $command >& $log}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "bench: the model program [file tail $vvp] failed, see $log"
+    }
+    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} $text line]} {
+        error "bench: the model program [file tail $vvp] reported '$line' in $log"
+    }
+    if {![regexp -line {^model cpu ([0-9.]+) ([0-9.]+)$} $text -> user system]} {
+        error "bench: no CPU time in $log"
+    }
+    return [list $text [expr {$user + $system}]]
+}
+
+# Stream file of a model program, one bit a line
+proc bench::write_stream {path bits} {
+    set channel [open $path w]
+    puts -nonewline $channel [join $bits \n]\n
+    close $channel
+}
+
+# Clock record of model_record: end time, mean output over the clock, trim
+# code, CAL and DONE, one clock a line. Returns the columns by name.
+proc bench::read_model_record {path} {
+    if {![file exists $path]} {
+        error "bench: no model record $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names {time vdiff code cal done}
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 0
+    foreach line $lines {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "bench: model record $path line $row has [llength $values] values, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "bench: model record $path line $row holds '$value', not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {$row < 2} {
+        error "bench: model record $path holds fewer than two clocks"
+    }
+    return $columns
+}
+
+# Mean of the clock means whose clock lies inside start to stop
+proc bench::model_window_mean {record start stop} {
+    variable period
+    set sum 0.0
+    set count 0
+    foreach t [dict get $record time] value [dict get $record vdiff] {
+        if {$t - $period >= $start - 1e-12 && $t <= $stop + 1e-12} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "bench: the model record holds no clock between $start and $stop"
+    }
+    return [expr {$sum / $count}]
+}
+
 proc bench::include {path} {
     variable root
     return ".include [file join $root $path]\n"
@@ -143,9 +235,10 @@ proc bench::switch_current {instance name models} {
 # levels holds density and start time pairs. BS is low before the first start
 # and changes 1 ns after falling clock edges. Bit k of a density d in eighths
 # is the carry of a first-order accumulator, so the ones are evenly spread.
-proc bench::stream_source {levels first_rise period stop} {
-    set points [list 0 0]
-    set value 0
+# Returns the bit set at each falling edge from first_rise + period / 2 on,
+# while the edge is before stop.
+proc bench::stream_bits {levels first_rise period stop} {
+    set bits {}
     set accumulator 0
     set pairs [lsort -real -index 1 -stride 2 $levels]
     set time [expr {$first_rise + $period / 2}]
@@ -161,6 +254,17 @@ proc bench::stream_source {levels first_rise period stop} {
         if {$bit} {
             incr accumulator -8
         }
+        lappend bits $bit
+        set time [expr {$time + $period}]
+    }
+    return $bits
+}
+
+proc bench::stream_source {levels first_rise period stop} {
+    set points [list 0 0]
+    set value 0
+    set time [expr {$first_rise + $period / 2}]
+    foreach bit [stream_bits $levels $first_rise $period $stop] {
         if {$bit != $value} {
             lappend points [format %.3fn [expr {$time * 1e9 + 1}]] [expr {$value ? "{vdd}" : 0}]
             lappend points [format %.3fn [expr {$time * 1e9 + 2}]] [expr {$bit ? "{vdd}" : 0}]
