@@ -27,6 +27,11 @@ proc target_rtl {} {
         rtl/esstilt_logic.sv rtl/esstilt_cosim.sv
     run iverilog -g2012 -Wall -o build/rtl/search_tb.vvp \
         rtl/esstilt_logic.sv tests/logic/search_tb.sv
+    file mkdir build/model
+    foreach program {model_record model_draws} {
+        run iverilog -g2012 -Wall -o build/model/$program.vvp \
+            rtl/esstilt_logic.sv model/esstilt_model.sv model/$program.sv
+    }
 }
 
 # Each program ends on a line 'N passed, N failed'; the sums close the run.
@@ -42,6 +47,7 @@ proc target_test {} {
         {tclsh tests/bench_test.tcl}
         {vvp -n build/rtl/search_tb.vvp}
         {tclsh tests/noise_latch_test.tcl}
+        {tclsh tests/model_test.tcl}
     } {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]
