@@ -106,6 +106,8 @@ module esstilt_model #(
     real state_sigma [0:SOURCES-1];
     real state [0:SOURCES*POLES-1];
     real sample [0:SOURCES-1];
+    real flicker [0:PAIRS-1];
+    int  due [0:POLES-1];
 
     // Poles far below the sample rate are advanced every few samples and held
     // in between, which costs less than 0.1 dB at 50 kHz and most of the run
@@ -425,6 +427,10 @@ module esstilt_model #(
                 state[s * POLES + i] = noise_on ? state_sigma[s] * gauss_noise() : 0.0;
             sample[s] = 0.0;
         end
+        for (int p = 0; p < PAIRS; p++) begin
+            flicker[p] = 0.0;
+            for (int i = 0; i < POLES; i++) flicker[p] += state[p * POLES + i];
+        end
         for (int i = 0; i < 4; i++) sample_count[i] = 0;
     endtask
 
@@ -441,6 +447,35 @@ module esstilt_model #(
         end
         return white_sigma[s] * gauss_noise() + flicker;
     endfunction
+
+    // The same as next_sample for the 32 pairs of a bench, with the poles due
+    // at this sample listed once and each pair's 1/f sum kept as it changes
+    task pair_samples(input int bench);
+        int  count;
+        int  dues;
+        int  first;
+        int  base;
+        int  i;
+        real old;
+        count = sample_count[bench - 1];
+        dues = 0;
+        for (int j = 0; j < POLES; j++) if (count % hold[0][j] == 0) begin
+            due[dues] = j;
+            dues++;
+        end
+        first = (bench - 1) * 32;
+        for (int p = first; p < first + 32; p++) begin
+            base = p * POLES;
+            for (int j = 0; j < dues; j++) begin
+                i = due[j];
+                old = state[base + i];
+                state[base + i] = decay[0][i] * old + renew[0][i] * state_sigma[p] * gauss_noise();
+                flicker[p] += state[base + i] - old;
+            end
+            sample[p] = white_sigma[p] * gauss_noise() + flicker[p];
+        end
+        sample_count[bench - 1] = count + 1;
+    endtask
 
     // ------------------------------------------------------------------------
     // TIA, integrated exactly between events
@@ -472,6 +507,9 @@ module esstilt_model #(
         int  first;
         int  p;
         real at;
+        real part_p;
+        real part_n;
+        real part_noise;
         while (timeline_start >= 0.0 && next_group < groups) begin
             first = next_group == 0 ? 0 : group_end[next_group - 1];
             at = timeline_start + delay[order[first]];
@@ -479,33 +517,30 @@ module esstilt_model #(
             integrate(at);
             for (int i = first; i < group_end[next_group]; i++) begin
                 p = order[i];
-                if (p / 32 + 1 == delivering) switch_on(p);
-                else switch_off(p);
+                if (p / 32 + 1 != delivering) begin
+                    part_p = 0.0;
+                    part_n = 0.0;
+                    part_noise = 0.0;
+                end else if (word[delivering][p % 32]) begin
+                    part_p = ip[p];
+                    part_n = in[p];
+                    part_noise = sample[p];
+                end else begin
+                    part_p = -ip[p];
+                    part_n = -in[p];
+                    part_noise = -sample[p];
+                end
+                p_sum += part_p - p_part[p];
+                n_sum += part_n - n_part[p];
+                pair_noise_sum += part_noise - noise_part[p];
+                p_part[p] = part_p;
+                n_part[p] = part_n;
+                noise_part[p] = part_noise;
             end
             next_group++;
             update_drive();
         end
         integrate(t);
-    endtask
-
-    task switch_on(input int p);
-        real sign;
-        sign = word[delivering][p % 32] ? 1.0 : -1.0;
-        p_part[p] = sign * ip[p];
-        n_part[p] = sign * in[p];
-        noise_part[p] = sign * sample[p];
-        p_sum += p_part[p];
-        n_sum += n_part[p];
-        pair_noise_sum += noise_part[p];
-    endtask
-
-    task switch_off(input int p);
-        p_sum -= p_part[p];
-        n_sum -= n_part[p];
-        pair_noise_sum -= noise_part[p];
-        p_part[p] = 0.0;
-        n_part[p] = 0.0;
-        noise_part[p] = 0.0;
     endtask
 
     // ------------------------------------------------------------------------
@@ -520,9 +555,7 @@ module esstilt_model #(
         code = $countones(word[bench]);
         bias_code = (2.0 * code - 32.0) / 32.0;
         if (noise_on) begin
-            for (int k = 0; k < 32; k++)
-                sample[(bench - 1) * 32 + k] = next_sample((bench - 1) * 32 + k, 0, sample_count[bench - 1]);
-            sample_count[bench - 1]++;
+            pair_samples(bench);
             sample[BIAS] = next_sample(BIAS, 1, sample_count[2]);
             sample[TIA]  = next_sample(TIA, 1, sample_count[2]);
             sample_count[2]++;
@@ -544,7 +577,11 @@ module esstilt_model #(
     // Every pair parks at once when CAL rises
     task park();
         advance(now());
-        for (int p = 0; p < PAIRS; p++) switch_off(p);
+        for (int p = 0; p < PAIRS; p++) begin
+            p_part[p] = 0.0;
+            n_part[p] = 0.0;
+            noise_part[p] = 0.0;
+        end
         p_sum = 0.0;
         n_sum = 0.0;
         pair_noise_sum = 0.0;
