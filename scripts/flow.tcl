@@ -48,6 +48,7 @@ proc target_test {} {
         {vvp -n build/rtl/search_tb.vvp}
         {tclsh tests/noise_latch_test.tcl}
         {tclsh tests/model_test.tcl}
+        {tclsh tests/spectrum_test.tcl}
     } {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]
