@@ -311,3 +311,37 @@ proc measure::integrate_noise {frequencies density low high} {
     set power [lmap value $density {expr {$value * $value}}]
     return [expr {sqrt([window_mean $frequencies $power $low $high] * ($high - $low))}]
 }
+
+# ----------------------------------------------------------------------------
+# Plain tables
+# ----------------------------------------------------------------------------
+# Whitespace columns of numbers with no header, exactly count a line
+proc measure::read_columns {path count} {
+    if {![file exists $path]} {
+        error "measure: no table $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns [lrepeat $count {}]
+    set row 0
+    foreach line $lines {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            error "measure: $path line $row has [llength $values] values, expected $count"
+        }
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "measure: $path line $row holds '$value', not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    if {$row < 2} {
+        error "measure: table $path has fewer than two rows"
+    }
+    return $columns
+}

@@ -6,7 +6,7 @@ package require math::fourier
 
 namespace eval spectrum {
     namespace export sigma_delta hann power harmonic_dbc welch band_mean \
-        mirror_gain log_grid integrate_density model_density
+        mirror_gain log_grid integrate_density interpolate
 }
 
 # ----------------------------------------------------------------------------
@@ -184,21 +184,33 @@ proc spectrum::integrate_density {frequencies densities} {
     return $sum
 }
 
-# Output density of the model in V^2/Hz at frequency f with the delivering
-# benches at code c, from its parameter dict. Each pair delivers half of the
-# time, so its white part counts half and its 1/f part, slow against the
-# clock, a quarter; the bias and TIA parts are continuous.
-proc spectrum::model_density {parameters f c} {
-    foreach name {rf tau noise_pair_white noise_pair_corner noise_bias_white noise_bias_corner
-        noise_tia_white noise_tia_corner} {
-        if {![dict exists $parameters $name]} {
-            error "spectrum: the model's parameters hold no $name"
-        }
-        set $name [dict get $parameters $name]
+# Density at each frequency of grid, interpolated in log frequency and log
+# density between the points of a table, which must span the grid
+proc spectrum::interpolate {frequencies densities grid} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
+        error "spectrum: a density table needs two equal columns of at least two points"
     }
-    set pairs [expr {64 * $noise_pair_white * (0.5 + 0.25 * $noise_pair_corner / $f)}]
-    set bias [expr {$c * $c * $noise_bias_white * (1 + $noise_bias_corner / $f)}]
-    set tia [expr {$noise_tia_white * (1 + $noise_tia_corner / $f)}]
-    set pole [expr {1 + (2 * acos(-1) * $f * $tau) ** 2}]
-    return [expr {$rf * $rf * ($pairs + $bias + $tia) / $pole}]
+    foreach f $frequencies value $densities {
+        if {![string is double -strict $f] || ![string is double -strict $value] || $f <= 0 || $value <= 0} {
+            error "spectrum: density table holds '$f $value', not two positive numbers"
+        }
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $frequencies] - 1}]
+    foreach f $grid {
+        if {$f < [lindex $frequencies 0] || $f > [lindex $frequencies end]} {
+            error "spectrum: $f Hz lies outside the density table"
+        }
+        while {$index < $last - 1 && [lindex $frequencies [expr {$index + 1}]] < $f} {
+            incr index
+        }
+        set f0 [lindex $frequencies $index]
+        set f1 [lindex $frequencies [expr {$index + 1}]]
+        set s0 [lindex $densities $index]
+        set s1 [lindex $densities [expr {$index + 1}]]
+        set share [expr {log($f / $f0) / log($f1 / $f0)}]
+        lappend result [expr {exp(log($s0) + $share * (log($s1) - log($s0)))}]
+    }
+    return $result
 }

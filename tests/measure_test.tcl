@@ -229,4 +229,22 @@ runner::case missing_column_fails {
     runner::fails {measure::column [table flat_noise.txt] vdiff} "no column"
 }
 
+# ----------------------------------------------------------------------------
+# Plain tables
+# ----------------------------------------------------------------------------
+runner::case plain_columns_known {
+    set path [file join $cases plain_columns.txt]
+    lassign [measure::read_columns $path 2] first second
+    runner::near [lindex $first 1] 100.0 1e-12
+    runner::near [lindex $second 2] 2.5e-14 1e-20
+}
+
+runner::case plain_columns_short_row_fails {
+    runner::fails {measure::read_columns [file join $cases plain_columns.txt] 3} "expected 3"
+}
+
+runner::case plain_columns_garbled_fails {
+    runner::fails {measure::read_columns [file join $cases garbled.txt] 2} "not a number"
+}
+
 runner::finish

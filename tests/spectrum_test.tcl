@@ -100,31 +100,21 @@ runner::case log_grid_refuses_zero {
 }
 
 # ----------------------------------------------------------------------------
-# Model density
+# Density tables
 # ----------------------------------------------------------------------------
-set parameters [dict create rf 1000.0 tau 0.0 noise_pair_white 1e-24 noise_pair_corner 0.0 \
-    noise_bias_white 4e-24 noise_bias_corner 100.0 noise_tia_white 2e-24 noise_tia_corner 0.0]
-
-runner::case model_density_midscale {
-    runner::near [spectrum::model_density $parameters 1000 0] [expr {1e6 * (32e-24 + 2e-24)}] 1e-25
+# 1/f is a straight line in log-log, so it interpolates exactly
+runner::case interpolate_flicker_exact {
+    set values [spectrum::interpolate {10 100 1000} {1e-12 1e-13 1e-14} {31.6 700}]
+    runner::near [expr {[lindex $values 0] / (1e-11 / 31.6)}] 1.0 1e-9
+    runner::near [expr {[lindex $values 1] / (1e-11 / 700)}] 1.0 1e-9
 }
 
-runner::case model_density_full_scale {
-    runner::near [spectrum::model_density $parameters 1000 1] [expr {1e6 * (32e-24 + 4.4e-24 + 2e-24)}] 1e-25
+runner::case interpolate_outside_fails {
+    runner::fails {spectrum::interpolate {10 100} {1 1} {5}} "outside the density table"
 }
 
-runner::case model_density_half_scale_code {
-    runner::near [spectrum::model_density $parameters 100 -0.5] [expr {1e6 * (32e-24 + 2e-24 + 2e-24)}] 1e-25
-}
-
-runner::case model_density_pair_flicker_quarter {
-    set flicker [dict replace $parameters noise_pair_corner 1000.0]
-    runner::near [expr {[spectrum::model_density $flicker 100 0] - [spectrum::model_density $parameters 100 0]}] \
-        [expr {1e6 * 64 * 0.25 * 1e-24 * 10}] 1e-25
-}
-
-runner::case model_density_missing_parameter_fails {
-    runner::fails {spectrum::model_density [dict remove $parameters noise_bias_corner] 100 1} "noise_bias_corner"
+runner::case interpolate_garbled_fails {
+    runner::fails {spectrum::interpolate {10 100} {1 2e-3x} {50}} "not two positive numbers"
 }
 
 # ----------------------------------------------------------------------------

@@ -57,6 +57,9 @@ write gates_known.txt {
     "3.000000000e-07 1.8 0"
 }
 
+# density table with no header
+write plain_columns.txt {"10 1e-12" "100 1e-13" "1000 2.5e-14"}
+
 # bad input
 write garbled.txt {"time vdiff" "0 0.1" "1e-6 abc" "2e-6 0.3"}
 write short_row.txt {"time vdiff" "0 0.1" "1e-6" "2e-6 0.3"}
