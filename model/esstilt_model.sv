@@ -66,25 +66,23 @@ module esstilt_model #(
     real drive          = 0.0;
     real trim_factor    = 1.0;
 
-    // Net current into A over B of the pairs that deliver, split so that the
-    // trim factor applies to the N sum alone
-    real p_sum     = 0.0;
-    real n_sum     = 0.0;
-    real pair_noise_sum = 0.0;
-    real p_part [0:PAIRS-1];
-    real n_part [0:PAIRS-1];
-    real noise_part [0:PAIRS-1];
+    // Sums over the pairs of i, gain x i and area x i (see Closed form), as the
+    // pairs stand once all have switched (now) and as they stood before the
+    // first did (before). P, N and noise apart, since the trim factor scales
+    // the N sums alone.
+    real p_now        [0:2];
+    real n_now        [0:2];
+    real noise_now    [0:2];
+    real p_before     [0:2];
+    real n_before     [0:2];
+    real noise_before [0:2];
 
     real cal_p_sum = 0.0;
     real cal_n_sum = 0.0;
     real bias_code = 0.0;
 
-    // Activation events of the current half period, in the die's delay order
-    int  order [0:PAIRS-1];
-    int  group_end [0:PAIRS-1];
-    int  groups;
-    real timeline_start = -1.0;
-    int  next_group = 0;
+    real half_start = -1.0;
+    bit  settling   = 1'b0;
     int  delivering = 0;
     logic [31:0] word [1:2];
 
@@ -92,15 +90,15 @@ module esstilt_model #(
     // Noise sources
     // ------------------------------------------------------------------------
     // Source 0 to 63 are the pairs, sampled once a period at the start of
-    // their window. 64 is the bias lines, 65 the TIA and 66 everything during
-    // CAL, each sampled every half period. The 1/f part of each is a sum of
-    // AR(1) states with one pole a decade from 3 Hz to 300 kHz and equal
-    // variance, whose densities add up to white x corner / f within 0.5 dB
-    // from 10 Hz to 50 kHz.
-    localparam int SOURCES = 67;
-    localparam int BIAS    = 64;
-    localparam int TIA     = 65;
-    localparam int CAL     = 66;
+    // their bench's half. 64 is the bias lines, 65 the TIA and 66 everything
+    // during CAL, each sampled every half period. The 1/f part of each is a
+    // sum of AR(1) states with one pole a decade from 3 Hz to 300 kHz and
+    // equal variance.
+    localparam int SOURCES     = 67;
+    localparam int BIAS        = 64;
+    localparam int TIA         = 65;
+    localparam int CAL         = 66;
+    localparam int PAIR_POLES  = 5;
 
     real white_sigma [0:SOURCES-1];
     real state_sigma [0:SOURCES-1];
@@ -110,13 +108,15 @@ module esstilt_model #(
     int  due [0:POLES-1];
 
     // Poles far below the sample rate are advanced every few samples and held
-    // in between, which costs less than 0.1 dB at 50 kHz and most of the run
-    // time otherwise. Row 0 is for sources sampled once a period, row 1 for
-    // those sampled every half period.
+    // in between. Row 0 is for the pairs, row 1 for the sources sampled every
+    // half period.
     int  hold  [0:1][0:POLES-1];
     real decay [0:1][0:POLES-1];
     real renew [0:1][0:POLES-1];
     int  sample_count [0:3];
+
+    // Lumped white noise of a bench's 32 pairs, see set_white_factor
+    real white_factor [1:2][0:2][0:2];
 
     function real gauss_noise();
         return $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
@@ -139,6 +139,7 @@ module esstilt_model #(
     real   value_of [0:NAMES-1];
     int    count_of [0:NAMES-1];
     int    names;
+    int    hint;
 
     task expect_name(input string name);
         name_of[names]  = name;
@@ -146,8 +147,17 @@ module esstilt_model #(
         names++;
     endtask
 
+    // Files list the names in about the expected order, so a search starts
+    // after the name found last
     function int index_of(input string name);
-        for (int i = 0; i < names; i++) if (name_of[i] == name) return i;
+        int i;
+        for (int n = 0; n < names; n++) begin
+            i = (hint + n) % names;
+            if (name_of[i] == name) begin
+                hint = i + 1;
+                return i;
+            end
+        end
         return -1;
     endfunction
 
@@ -171,6 +181,7 @@ module esstilt_model #(
         int    code;
 
         names = 0;
+        hint  = 0;
         for (int p = 0; p < PAIRS; p++) expect_name($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
         for (int p = 0; p < PAIRS; p++) expect_name($sformatf("in_%0d_%0d", p / 32 + 1, p % 32));
         for (int p = 0; p < PAIRS; p++) expect_name($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
@@ -215,11 +226,9 @@ module esstilt_model #(
         end
         $fclose(file);
 
-        for (int p = 0; p < PAIRS; p++) begin
-            ip_nominal[p] = take($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
-            in_nominal[p] = take($sformatf("in_%0d_%0d", p / 32 + 1, p % 32));
-            delay[p]      = take($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
-        end
+        for (int p = 0; p < PAIRS; p++) ip_nominal[p] = take($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
+        for (int p = 0; p < PAIRS; p++) in_nominal[p] = take($sformatf("in_%0d_%0d", p / 32 + 1, p % 32));
+        for (int p = 0; p < PAIRS; p++) delay[p]      = take($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
         for (int i = 0; i < 5; i++) begin
             weight_nominal[i] = take($sformatf("trim_w%0d", i));
             sigma_weight[i]   = take($sformatf("sigma_w%0d", i));
@@ -243,7 +252,7 @@ module esstilt_model #(
         tia_corner            = take("noise_tia_corner");
 
         check_ranges();
-        order_delays();
+        set_coefficients();
         set_noise_scales();
         nominal_die();
         loaded = 1'b1;
@@ -288,24 +297,6 @@ module esstilt_model #(
             $fatal(1, "model: a noise density or corner is negative");
     endtask
 
-    // Pairs sorted by delay, equal delays in one group
-    task order_delays();
-        int swap;
-        for (int p = 0; p < PAIRS; p++) order[p] = p;
-        for (int i = 1; i < PAIRS; i++)
-            for (int j = i; j > 0 && delay[order[j]] < delay[order[j - 1]]; j--) begin
-                swap         = order[j];
-                order[j]     = order[j - 1];
-                order[j - 1] = swap;
-            end
-        groups = 0;
-        for (int i = 0; i < PAIRS; i++)
-            if (i == PAIRS - 1 || delay[order[i + 1]] != delay[order[i]]) begin
-                group_end[groups] = i + 1;
-                groups++;
-            end
-    endtask
-
     // ------------------------------------------------------------------------
     // Dies
     // ------------------------------------------------------------------------
@@ -340,6 +331,7 @@ module esstilt_model #(
             cal_p_sum += ip[p];
             cal_n_sum += in[p];
         end
+        set_tables();
         trim_factor = factor(trim, trimh);
         update_drive();
     endtask
@@ -375,6 +367,113 @@ module esstilt_model #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Closed form of a half period
+    // ------------------------------------------------------------------------
+    // A half period starts at edge t0, and pair p steps from a_p to b_p at
+    // t0 + d_p. All have switched by t0 + R, R the longest delay. With the
+    // drive c + rf i(t) held otherwise and E = exp(-R / tau), superposition of
+    // steps gives exactly
+    //   v(R)       = E v0 + (1 - E) (c + rf sum a) + rf sum (b - a) gain
+    //   int v, 0-R = tau (1 - E) v0 + (R - tau (1 - E)) (c + rf sum a)
+    //                + rf sum (b - a) area
+    // with gain_p = 1 - exp(-(R - d_p) / tau) and area_p = R - d_p - tau gain_p,
+    // the response at R to a unit step at d_p and its integral. From R on the
+    // drive is constant.
+    real settle_time;
+    real settle_fall;
+    real settle_area;
+    real gain [0:PAIRS-1];
+    real area [0:PAIRS-1];
+
+    task set_coefficients();
+        settle_time = 0.0;
+        for (int p = 0; p < PAIRS; p++) if (delay[p] > settle_time) settle_time = delay[p];
+        settle_fall = $exp(-settle_time / tau);
+        settle_area = settle_time - tau * (1.0 - settle_fall);
+        for (int p = 0; p < PAIRS; p++) begin
+            gain[p] = 1.0 - $exp(-(settle_time - delay[p]) / tau);
+            area[p] = settle_time - delay[p] - tau * gain[p];
+        end
+    endtask
+
+    // Signed sum over a bench, sum s_k x_k = 2 (sum over set bits) - (sum over
+    // all), with the set-bit sum read from one table a byte of the tap word.
+    // Slot (b - 1) x 4 + j holds byte j of bench b, pairs 8 slot to 8 slot + 7.
+    // A slot is filled when a word first sets a bit in it, so that a die that
+    // only sees zero bytes costs no table.
+    localparam int QUANTITIES = 6;
+
+    real coefficient [0:QUANTITIES-1][0:PAIRS-1];
+    real total       [0:QUANTITIES-1][1:2];
+    real table_of    [0:QUANTITIES-1][0:8*256-1];
+    bit  filled      [0:7];
+    real set_sum     [0:QUANTITIES-1];
+
+    // Quantities P, P gain, P area, N, N gain, N area
+    task set_tables();
+        for (int p = 0; p < PAIRS; p++) begin
+            coefficient[0][p] = ip[p];
+            coefficient[1][p] = ip[p] * gain[p];
+            coefficient[2][p] = ip[p] * area[p];
+            coefficient[3][p] = in[p];
+            coefficient[4][p] = in[p] * gain[p];
+            coefficient[5][p] = in[p] * area[p];
+        end
+        for (int q = 0; q < QUANTITIES; q++)
+            for (int b = 1; b <= 2; b++) begin
+                total[q][b] = 0.0;
+                for (int k = 0; k < 32; k++) total[q][b] += coefficient[q][(b - 1) * 32 + k];
+            end
+        for (int slot = 0; slot < 8; slot++) filled[slot] = 1'b0;
+    endtask
+
+    task fill_slot(input int slot);
+        int pair;
+        int from;
+        int at;
+        for (int q = 0; q < QUANTITIES; q++) table_of[q][slot * 256] = 0.0;
+        for (int i = 0; i < 8; i++) begin
+            pair = slot * 8 + i;
+            for (int x = 0; x < (1 << i); x++) begin
+                from = slot * 256 + x;
+                at   = from + (1 << i);
+                table_of[0][at] = table_of[0][from] + coefficient[0][pair];
+                table_of[1][at] = table_of[1][from] + coefficient[1][pair];
+                table_of[2][at] = table_of[2][from] + coefficient[2][pair];
+                table_of[3][at] = table_of[3][from] + coefficient[3][pair];
+                table_of[4][at] = table_of[4][from] + coefficient[4][pair];
+                table_of[5][at] = table_of[5][from] + coefficient[5][pair];
+            end
+        end
+        filled[slot] = 1'b1;
+    endtask
+
+    task word_sums(input int bench, input logic [31:0] taps);
+        int slot;
+        int at;
+        int x;
+        for (int q = 0; q < QUANTITIES; q++) set_sum[q] = 0.0;
+        for (int j = 0; j < 4; j++) begin
+            x = taps[8 * j +: 8];
+            if (x != 0) begin
+                slot = (bench - 1) * 4 + j;
+                if (!filled[slot]) fill_slot(slot);
+                at = slot * 256 + x;
+                set_sum[0] += table_of[0][at];
+                set_sum[1] += table_of[1][at];
+                set_sum[2] += table_of[2][at];
+                set_sum[3] += table_of[3][at];
+                set_sum[4] += table_of[4][at];
+                set_sum[5] += table_of[5][at];
+            end
+        end
+        for (int k = 0; k < 3; k++) begin
+            p_now[k] = 2.0 * set_sum[k] - total[k][bench];
+            n_now[k] = 2.0 * set_sum[k + 3] - total[k + 3][bench];
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Noise scales
     // ------------------------------------------------------------------------
     // A sample held for a time h gives 2 sigma^2 h at low frequency. An AR(1)
@@ -382,11 +481,9 @@ module esstilt_model #(
     // and one pole a decade of variance white x corner x ln 10 sums to
     // white x corner / f.
     task set_noise_scales();
-        real period;
         real step;
         real pole;
-        int  limit;
-        period = 2.0 * HALF_PERIOD;
+        real fast;
         for (int p = 0; p < PAIRS; p++) begin
             white_sigma[p] = $sqrt(pair_white / (2.0 * HALF_PERIOD));
             state_sigma[p] = $sqrt(pair_white * pair_corner * LN10);
@@ -404,19 +501,85 @@ module esstilt_model #(
         state_sigma[CAL] = $sqrt((PAIRS * pair_white * pair_corner + 4.0 * bias_white * bias_corner +
                                   tia_white * tia_corner) * LN10);
 
+        // Sources sampled every half period hold a pole while four holds stay
+        // within a tenth of its time constant, which costs less than 0.1 dB
+        // at 50 kHz.
+        for (int i = 0; i < POLES; i++) begin
+            pole = 3.0 * 10.0 ** i;
+            hold[1][i] = 1;
+            for (int limit = 0; limit < 3 && 4 * hold[1][i] * HALF_PERIOD <= 1.0 / (2.0 * PI * pole) / 10.0; limit++)
+                hold[1][i] *= 4;
+        end
+
+        // The pairs, sampled once a period, hold a pole for up to half its
+        // time constant (64 periods at most). Their 300 kHz pole falls to 0.15
+        // in a period and is taken as white of the same low-frequency density,
+        // v (1 + a) / (1 - a) for variance v and decay a, which joins the
+        // lumped white noise. The time-averaged density of the sum stays
+        // within 0.47 dB of white x corner / f from 10 Hz to 50 kHz.
+        step = 2.0 * HALF_PERIOD;
+        for (int i = 0; i < POLES; i++) begin
+            pole = 3.0 * 10.0 ** i;
+            hold[0][i] = 1;
+            while (hold[0][i] < 64 && 2 * hold[0][i] * step <= 1.0 / (2.0 * PI * pole) / 2.0)
+                hold[0][i] *= 2;
+        end
+
         for (int row = 0; row < 2; row++) begin
-            step = row == 0 ? period : HALF_PERIOD;
+            step = row == 0 ? 2.0 * HALF_PERIOD : HALF_PERIOD;
             for (int i = 0; i < POLES; i++) begin
                 pole = 3.0 * 10.0 ** i;
-                hold[row][i] = 1;
-                limit = 0;
-                while (limit < 3 && 4 * hold[row][i] * step <= 1.0 / (2.0 * PI * pole) / 10.0) begin
-                    hold[row][i] *= 4;
-                    limit++;
-                end
                 decay[row][i] = $exp(-2.0 * PI * pole * hold[row][i] * step);
                 renew[row][i] = $sqrt(1.0 - decay[row][i] * decay[row][i]);
             end
+        end
+
+        fast = decay[0][PAIR_POLES];
+        for (int p = 0; p < PAIRS; p++)
+            white_sigma[p] = $sqrt(white_sigma[p] ** 2 + state_sigma[p] ** 2 * (1.0 + fast) / (1.0 - fast));
+        set_white_factor();
+    endtask
+
+    // The white samples w_k of a bench's pairs enter a half period only as
+    // u = sum s_k w_k (1, gain_k, area_k). For independent Gaussians the
+    // covariance of u is sigma^2 G, G the Gram matrix of (1, gain, area) over
+    // the bench, whatever the signs s_k, so three samples through a Cholesky
+    // factor of G give u exactly in distribution. Equal delays make G
+    // singular, and a factor column then stays zero.
+    task set_white_factor();
+        real gram [0:2][0:2];
+        real scale [0:2];
+        real rest;
+        int  p;
+        for (int b = 1; b <= 2; b++) begin
+            for (int i = 0; i < 3; i++)
+                for (int j = 0; j < 3; j++) gram[i][j] = 0.0;
+            for (int k = 0; k < 32; k++) begin
+                p = (b - 1) * 32 + k;
+                gram[0][0] += 1.0;
+                gram[0][1] += gain[p];
+                gram[0][2] += area[p];
+                gram[1][1] += gain[p] * gain[p];
+                gram[1][2] += gain[p] * area[p];
+                gram[2][2] += area[p] * area[p];
+            end
+            gram[1][0] = gram[0][1];
+            gram[2][0] = gram[0][2];
+            gram[2][1] = gram[1][2];
+
+            // Factor of the correlation matrix, rows then scaled back
+            for (int i = 0; i < 3; i++) scale[i] = $sqrt(gram[i][i]);
+            for (int i = 0; i < 3; i++)
+                for (int j = 0; j < 3; j++) begin
+                    white_factor[b][i][j] = 0.0;
+                    if (j > i || scale[i] == 0.0 || scale[j] == 0.0) continue;
+                    rest = gram[i][j] / (scale[i] * scale[j]);
+                    for (int m = 0; m < j; m++) rest -= white_factor[b][i][m] * white_factor[b][j][m];
+                    if (i == j) white_factor[b][i][i] = rest > 1e-12 ? $sqrt(rest) : 0.0;
+                    else if (white_factor[b][j][j] > 0.0) white_factor[b][i][j] = rest / white_factor[b][j][j];
+                end
+            for (int i = 0; i < 3; i++)
+                for (int j = 0; j < 3; j++) white_factor[b][i][j] *= scale[i];
         end
     endtask
 
@@ -424,45 +587,56 @@ module esstilt_model #(
     task restart_noise();
         for (int s = 0; s < SOURCES; s++) begin
             for (int i = 0; i < POLES; i++)
-                state[s * POLES + i] = noise_on ? state_sigma[s] * gauss_noise() : 0.0;
+                state[s * POLES + i] = noise_on && (s >= PAIRS || i < PAIR_POLES) ? state_sigma[s] * gauss_noise() : 0.0;
             sample[s] = 0.0;
         end
         for (int p = 0; p < PAIRS; p++) begin
             flicker[p] = 0.0;
-            for (int i = 0; i < POLES; i++) flicker[p] += state[p * POLES + i];
+            for (int i = 0; i < PAIR_POLES; i++) flicker[p] += state[p * POLES + i];
         end
         for (int i = 0; i < 4; i++) sample_count[i] = 0;
     endtask
 
-    // Next held value of a source; counter selects which poles advance
-    function real next_sample(int s, int row, int count);
+    // Next held value of a source sampled every half period; count selects
+    // which poles advance
+    function real next_sample(int s, int count);
         int  base;
         real flicker;
         base = s * POLES;
         flicker = 0.0;
         for (int i = 0; i < POLES; i++) begin
-            if (count % hold[row][i] == 0)
-                state[base + i] = decay[row][i] * state[base + i] + renew[row][i] * state_sigma[s] * gauss_noise();
+            if (count % hold[1][i] == 0)
+                state[base + i] = decay[1][i] * state[base + i] + renew[1][i] * state_sigma[s] * gauss_noise();
             flicker += state[base + i];
         end
         return white_sigma[s] * gauss_noise() + flicker;
     endfunction
 
-    // The same as next_sample for the 32 pairs of a bench, with the poles due
-    // at this sample listed once and each pair's 1/f sum kept as it changes
-    task pair_samples(input int bench);
+    // Noise sums of a bench's pairs over a half period. The 1/f states stay
+    // per pair, since each pair's sign follows its own tap; the poles due at
+    // this sample are listed once and each pair's 1/f sum is kept as it
+    // changes.
+    task pair_noise(input int bench);
         int  count;
         int  dues;
         int  first;
         int  base;
         int  i;
         real old;
+        real signed_flicker;
+        real level;
+        real rise;
+        real swept;
+        real z [0:2];
         count = sample_count[bench - 1];
         dues = 0;
-        for (int j = 0; j < POLES; j++) if (count % hold[0][j] == 0) begin
+        for (int j = 0; j < PAIR_POLES; j++) if (count % hold[0][j] == 0) begin
             due[dues] = j;
             dues++;
         end
+        level = 0.0;
+        rise  = 0.0;
+        swept = 0.0;
         first = (bench - 1) * 32;
         for (int p = first; p < first + 32; p++) begin
             base = p * POLES;
@@ -472,22 +646,31 @@ module esstilt_model #(
                 state[base + i] = decay[0][i] * old + renew[0][i] * state_sigma[p] * gauss_noise();
                 flicker[p] += state[base + i] - old;
             end
-            sample[p] = white_sigma[p] * gauss_noise() + flicker[p];
+            signed_flicker = word[bench][p - first] ? flicker[p] : -flicker[p];
+            level += signed_flicker;
+            rise  += signed_flicker * gain[p];
+            swept += signed_flicker * area[p];
         end
+        for (int k = 0; k < 3; k++) z[k] = white_factor[bench][k][k] > 0.0 ? gauss_noise() : 0.0;
+        noise_now[0] = level + white_sigma[first] * white_factor[bench][0][0] * z[0];
+        noise_now[1] = rise + white_sigma[first] * (white_factor[bench][1][0] * z[0] + white_factor[bench][1][1] * z[1]);
+        noise_now[2] = swept + white_sigma[first] * (white_factor[bench][2][0] * z[0] + white_factor[bench][2][1] * z[1] +
+                                                     white_factor[bench][2][2] * z[2]);
         sample_count[bench - 1] = count + 1;
     endtask
 
     // ------------------------------------------------------------------------
-    // TIA, integrated exactly between events
+    // TIA, integrated exactly
     // ------------------------------------------------------------------------
-    function real input_current();
-        if (cal === 1'b1)
-            return cal_p_sum - trim_factor * cal_n_sum + sample[CAL];
-        return p_sum + trim_factor * n_sum + pair_noise_sum + bias_code * sample[BIAS] + sample[TIA];
+    function real held_drive();
+        return rf * (bias_code * sample[BIAS] + sample[TIA]) + tia_offset;
     endfunction
 
     task update_drive();
-        drive = rf * input_current() + tia_offset;
+        if (cal === 1'b1)
+            drive = rf * (cal_p_sum - trim_factor * cal_n_sum + sample[CAL]) + tia_offset;
+        else
+            drive = held_drive() + rf * (p_now[0] + trim_factor * n_now[0] + noise_now[0]);
     endtask
 
     task integrate(input real t);
@@ -502,43 +685,32 @@ module esstilt_model #(
         end
     endtask
 
-    // Brings vdiff and its integral up to time t, through the pending events
+    // State at t0 + R of the half period under way
+    task settle();
+        real old_sum [0:2];
+        real new_sum [0:2];
+        real start;
+        for (int k = 0; k < 3; k++) begin
+            old_sum[k] = p_before[k] + trim_factor * n_before[k] + noise_before[k];
+            new_sum[k] = p_now[k] + trim_factor * n_now[k] + noise_now[k];
+        end
+        start = held_drive() + rf * old_sum[0];
+        vdiff_integral += tau * (1.0 - settle_fall) * vdiff + settle_area * start + rf * (new_sum[2] - old_sum[2]);
+        vdiff = settle_fall * vdiff + (1.0 - settle_fall) * start + rf * (new_sum[1] - old_sum[1]);
+        state_time = half_start + settle_time;
+        settling = 1'b0;
+        update_drive();
+    endtask
+
+    // Brings vdiff and its integral up to time t. Between an edge and the
+    // longest delay after it the pairs are still switching, which the closed
+    // form does not cover, so the model stops there rather than guess.
     task advance(input real t);
-        int  first;
-        int  p;
-        real at;
-        real part_p;
-        real part_n;
-        real part_noise;
-        while (timeline_start >= 0.0 && next_group < groups) begin
-            first = next_group == 0 ? 0 : group_end[next_group - 1];
-            at = timeline_start + delay[order[first]];
-            if (at > t) break;
-            integrate(at);
-            for (int i = first; i < group_end[next_group]; i++) begin
-                p = order[i];
-                if (p / 32 + 1 != delivering) begin
-                    part_p = 0.0;
-                    part_n = 0.0;
-                    part_noise = 0.0;
-                end else if (word[delivering][p % 32]) begin
-                    part_p = ip[p];
-                    part_n = in[p];
-                    part_noise = sample[p];
-                end else begin
-                    part_p = -ip[p];
-                    part_n = -in[p];
-                    part_noise = -sample[p];
-                end
-                p_sum += part_p - p_part[p];
-                n_sum += part_n - n_part[p];
-                pair_noise_sum += part_noise - noise_part[p];
-                p_part[p] = part_p;
-                n_part[p] = part_n;
-                noise_part[p] = part_noise;
-            end
-            next_group++;
-            update_drive();
+        if (settling && t > half_start) begin
+            if (t < half_start + settle_time)
+                $fatal(1, "model: state wanted at %.6e s while the pairs still switch after the edge at %.6e s",
+                       t, half_start);
+            settle();
         end
         integrate(t);
     endtask
@@ -546,29 +718,37 @@ module esstilt_model #(
     // ------------------------------------------------------------------------
     // Return-to-zero alternation
     // ------------------------------------------------------------------------
+    // A half period that starts at the same time as the one before replaces
+    // it, and its pairs start from where they stood before both.
     task start_half(input int bench);
         int code;
         advance(now());
-        if (timeline_start == now() && delivering == bench) return;
+        if (half_start == now() && delivering == bench) return;
+        if (!settling)
+            for (int k = 0; k < 3; k++) begin
+                p_before[k]     = p_now[k];
+                n_before[k]     = n_now[k];
+                noise_before[k] = noise_now[k];
+            end
         delivering = bench;
         word[bench] = bench == 1 ? tap1 : tap2;
         code = $countones(word[bench]);
         bias_code = (2.0 * code - 32.0) / 32.0;
+        word_sums(bench, word[bench]);
         if (noise_on) begin
-            pair_samples(bench);
-            sample[BIAS] = next_sample(BIAS, 1, sample_count[2]);
-            sample[TIA]  = next_sample(TIA, 1, sample_count[2]);
+            pair_noise(bench);
+            sample[BIAS] = next_sample(BIAS, sample_count[2]);
+            sample[TIA]  = next_sample(TIA, sample_count[2]);
             sample_count[2]++;
         end
-        timeline_start = now();
-        next_group = 0;
-        update_drive();
+        half_start = now();
+        settling = 1'b1;
     endtask
 
     task cal_half();
         advance(now());
         if (noise_on) begin
-            sample[CAL] = next_sample(CAL, 1, sample_count[3]);
+            sample[CAL] = next_sample(CAL, sample_count[3]);
             sample_count[3]++;
             update_drive();
         end
@@ -577,15 +757,16 @@ module esstilt_model #(
     // Every pair parks at once when CAL rises
     task park();
         advance(now());
-        for (int p = 0; p < PAIRS; p++) begin
-            p_part[p] = 0.0;
-            n_part[p] = 0.0;
-            noise_part[p] = 0.0;
+        for (int k = 0; k < 3; k++) begin
+            p_now[k]        = 0.0;
+            n_now[k]        = 0.0;
+            noise_now[k]    = 0.0;
+            p_before[k]     = 0.0;
+            n_before[k]     = 0.0;
+            noise_before[k] = 0.0;
         end
-        p_sum = 0.0;
-        n_sum = 0.0;
-        pair_noise_sum = 0.0;
-        timeline_start = -1.0;
+        settling = 1'b0;
+        half_start = -1.0;
         delivering = 0;
         update_drive();
     endtask
@@ -603,10 +784,13 @@ module esstilt_model #(
     initial begin
         if ($test$plusargs("nonoise")) noise_on = 1'b0;
         cmp = 1'b0;
-        for (int p = 0; p < PAIRS; p++) begin
-            p_part[p] = 0.0;
-            n_part[p] = 0.0;
-            noise_part[p] = 0.0;
+        for (int k = 0; k < 3; k++) begin
+            p_now[k]        = 0.0;
+            n_now[k]        = 0.0;
+            noise_now[k]    = 0.0;
+            p_before[k]     = 0.0;
+            n_before[k]     = 0.0;
+            noise_before[k] = 0.0;
         end
         for (int s = 0; s < SOURCES; s++) sample[s] = 0.0;
     end
@@ -626,7 +810,8 @@ module esstilt_model #(
     always @(cal) if (loaded) begin
         if (cal === 1'b1) begin
             park();
-            if (noise_on) sample[CAL] = next_sample(CAL, 1, sample_count[3]);
+            if (noise_on) sample[CAL] = next_sample(CAL, sample_count[3]);
+            update_drive();
         end else begin
             advance(now());
             sample[CAL] = 0.0;
