@@ -83,6 +83,35 @@ module model_record;
     endtask
 
     // ------------------------------------------------------------------------
+    // Edge trace
+    // ------------------------------------------------------------------------
+    // The state at each clock edge, and the inputs that the model takes there,
+    // read 1 ps later once the logic has settled
+    string trace_path;
+    int    trace;
+    real   edge_time;
+    real   edge_vdiff;
+    real   edge_integral;
+    logic  edge_level;
+
+    initial if ($value$plusargs("trace=%s", trace_path)) begin
+        trace = $fopen(trace_path, "w");
+        if (trace == 0) $fatal(1, "record: cannot write %s", trace_path);
+        forever begin
+            @(clk);
+            model.advance(model.now());
+            edge_time     = model.now();
+            edge_level    = clk;
+            edge_vdiff    = model.vdiff;
+            edge_integral = model.vdiff_integral;
+            #0.001;
+            $fdisplay(trace, "%.6e %0d %h %h %0d %0d %0d %.12e %.12e", edge_time, edge_level,
+                      tap1, tap2, trim, trimh, cal, edge_vdiff, edge_integral);
+            $fflush(trace);
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
     string params_path;

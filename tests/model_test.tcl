@@ -214,6 +214,156 @@ runner::case garbled_stream_fails {
 }
 
 # ----------------------------------------------------------------------------
+# Closed form against the event form
+# ----------------------------------------------------------------------------
+# Unequal currents and delays from 0.5 ns to 11.5 ns, a scrambled stream, and
+# the edge trace of the record. The reference steps every pair at its own
+# delay and integrates the pole exactly between steps, from the model's state
+# at the first edge, and must give vdiff at each edge and its mean over each
+# half period within 1 uV.
+proc uneven_parameters {} {
+    global dir params
+    set lines {}
+    foreach line [read_lines $params] {
+        set key [lindex $line 0]
+        if {[regexp {^(ip|in|delay)_([12])_(\d+)$} $key -> kind bench pair]} {
+            switch $kind {
+                ip    {set value [expr {2e-6 * (1.0 + 0.004 * ((3 * $pair + $bench) % 11 - 5))}]}
+                in    {set value [expr {2e-6 * (1.0 + 0.004 * ((5 * $pair + 2 * $bench) % 13 - 6))}]}
+                delay {set value [expr {0.5e-9 * (1 + (7 * $pair + 5 * $bench) % 23)}]}
+            }
+            set line "$key $value"
+        }
+        lappend lines $line
+    }
+    set path [file join $dir uneven.txt]
+    write_lines $path $lines
+    return $path
+}
+
+proc scrambled_stream {name clocks} {
+    global dir
+    set bits {}
+    set state 12345
+    for {set k 0} {$k < $clocks} {incr k} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        lappend bits [expr {($state >> 16) & 1}]
+    }
+    set path [file join $dir $name.txt]
+    write_lines $path $bits
+    return $path
+}
+
+# Pair values as they stand after a half period: P and N parts a pair
+proc pair_values {bench word} {
+    global unit
+    set values {}
+    for {set p 0} {$p < 64} {incr p} {
+        if {$p / 32 + 1 != $bench} {
+            lappend values 0.0 0.0
+        } elseif {($word >> ($p % 32)) & 1} {
+            lappend values [dict get $unit ip $p] [dict get $unit in $p]
+        } else {
+            lappend values [expr {-[dict get $unit ip $p]}] [expr {-[dict get $unit in $p]}]
+        }
+    }
+    return $values
+}
+
+# One span of constant drive, integrated exactly
+proc segment {drive span} {
+    upvar v v integral integral tau tau
+    set fall [expr {exp(-$span / $tau)}]
+    set integral [expr {$integral + $drive * $span + ($v - $drive) * $tau * (1.0 - $fall)}]
+    set v [expr {$drive + ($v - $drive) * $fall}]
+}
+
+runner::case closed_form_matches_event_form {
+    set parameters [uneven_parameters]
+    set lines [read_lines $parameters]
+    set unit [dict create ip {} in {} delay {}]
+    for {set p 0} {$p < 64} {incr p} {
+        set name "[expr {$p / 32 + 1}]_[expr {$p % 32}]"
+        dict set unit ip $p [parameter $lines ip_$name]
+        dict set unit in $p [parameter $lines in_$name]
+        dict set unit delay $p [parameter $lines delay_$name]
+    }
+    set rf [parameter $lines rf]
+    set tau [parameter $lines tau]
+    set offset [parameter $lines tia_offset]
+    set weights {}
+    foreach name {trim_w0 trim_w1 trim_w2 trim_w3 trim_w4 trim_wh} {
+        lappend weights [parameter $lines $name]
+    }
+    set delays {}
+    set cal_p 0.0
+    set cal_n 0.0
+    for {set p 0} {$p < 64} {incr p} {
+        lappend delays [dict get $unit delay $p]
+        set cal_p [expr {$cal_p + [dict get $unit ip $p]}]
+        set cal_n [expr {$cal_n + [dict get $unit in $p]}]
+    }
+    set order [lsort -real -indices $delays]
+
+    set trace [file join $dir trace.txt]
+    run_record $parameters [scrambled_stream scrambled 260] +nonoise +trace=$trace
+    set rows [read_lines $trace]
+    runner::true [expr {[llength $rows] > 400}] "the trace has [llength $rows] edges"
+
+    set v [lindex $rows 0 7]
+    set values [lrepeat 128 0.0]
+    set sum_p 0.0
+    set sum_n 0.0
+    set changes 0
+    set worst_level 0.0
+    set worst_mean 0.0
+    for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+        lassign [lindex $rows $r] start level tap1 tap2 code half cal model_v model_integral
+        set end [lindex $rows $r+1 0]
+        set f [expr {1.0 - [lindex $weights 4] + $half * [lindex $weights 5]}]
+        for {set i 0} {$i < 5} {incr i} {
+            if {($code >> $i) & 1} {
+                set f [expr {$f + [lindex $weights $i]}]
+            }
+        }
+        set integral 0.0
+        if {$cal} {
+            set values [lrepeat 128 0.0]
+            set sum_p 0.0
+            set sum_n 0.0
+            segment [expr {$rf * ($cal_p - $f * $cal_n) + $offset}] [expr {$end - $start}]
+        } else {
+            set bench [expr {$level ? 1 : 2}]
+            set word [lindex [list $tap1 $tap2] $bench-1]
+            if {$r >= 2 && $word ne [lindex $rows $r-2 [expr {$bench + 1}]]} {
+                incr changes
+            }
+            set target [pair_values $bench [scan $word %x]]
+            set at 0.0
+            foreach p $order {
+                set delay [dict get $unit delay $p]
+                segment [expr {$rf * ($sum_p + $f * $sum_n) + $offset}] [expr {$delay - $at}]
+                set at $delay
+                foreach i [list [expr {2 * $p}] [expr {2 * $p + 1}]] sum {sum_p sum_n} {
+                    set $sum [expr {[set $sum] + [lindex $target $i] - [lindex $values $i]}]
+                    lset values $i [lindex $target $i]
+                }
+            }
+            segment [expr {$rf * ($sum_p + $f * $sum_n) + $offset}] [expr {$end - $start - $at}]
+        }
+
+        set model_mean [expr {([lindex $rows $r+1 8] - $model_integral) / ($end - $start)}]
+        set level_error [expr {abs($v - [lindex $rows $r+1 7])}]
+        set mean_error [expr {abs($integral / ($end - $start) - $model_mean)}]
+        set worst_level [expr {max($worst_level, $level_error)}]
+        set worst_mean [expr {max($worst_mean, $mean_error)}]
+    }
+    runner::true [expr {$changes > 60}] "only $changes tap words changed outside CAL"
+    runner::true [expr {$worst_level <= 1e-6}] "vdiff at an edge is $worst_level V off"
+    runner::true [expr {$worst_mean <= 1e-6}] "a half-period mean is $worst_mean V off"
+}
+
+# ----------------------------------------------------------------------------
 # White noise, noise on
 # ----------------------------------------------------------------------------
 # With a pole far shorter than a clock, the mean of vdiff over a clock of
