@@ -147,7 +147,7 @@ proc blocks::tight_options {} {
 # without an error, and the amplifier's then read its transimpedance 0.14 %
 # low, so such a run fails.
 proc blocks::run {dir name deck} {
-    set log [run $dir $name $deck]
+    set log [bench::run_ngspice $dir $name $deck]
     if {[regexp -line {^.*Transient op started.*$} $log]} {
         error "blocks: ngspice fell back to a transient operating point in [file join $dir $name.log]"
     }
@@ -808,7 +808,8 @@ proc blocks::delay_run {dir header} {
         lappend saves i(vsa_${b}_$k) i(vsb_${b}_$k)
     }
     append deck "save [join $saves]\n"
-    set stop [expr {$first_rise + $period + 2e-9}]
+    # ends just before the second rise, so that CLK crosses once each way
+    set stop [expr {$first_rise + $period}]
     # TMAX 0.2 ns, which reads a phase gap up to 40 ps short, a small share
     # of a delivering half
     append deck [format "tran 0.05n %.3fn 0 0.2n\n" [expr {$stop * 1e9}]]
