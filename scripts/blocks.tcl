@@ -626,6 +626,7 @@ proc blocks::tia_nominal_run {dir header} {
     append deck ".option sparse\n.control\n"
     set path [file join $dir tia.values]
     append deck "op\n"
+    append deck "print all > [file join $dir tia.op]\n"
     append deck "let offset = v(outp_0) - v(outn_0)\n"
     append deck "let common_zero = (v(outp_0) + v(outn_0)) / 2 - v(xt_0.vcm)\n"
     append deck [print_lines $path {offset common_zero}]
@@ -662,6 +663,7 @@ proc blocks::tia_nominal_run {dir header} {
     lassign [spectrum [file join $dir tia_noise.txt] onoise_spectrum] noise_frequencies noise_density
     set input [lmap value $noise_density {expr {$value * $value / ($rf * $rf)}}]
     return [dict create rf $rf tau [expr {1.0 / (2 * acos(-1) * $pole)}] \
+        operating_point [operating_point [file join $dir tia.op] 0] \
         tia_offset [dict get $values offset] i_ref [dict get $values iref] \
         r_f [dict get $values r_f] noise [list $noise_frequencies $input] \
         poly [poly_contributions [file join $dir tia_noise.contributions]] log $log]
@@ -844,10 +846,34 @@ proc blocks::delay_run {dir header} {
     return $result
 }
 
+# Node voltages of TIA copy c from a 'print all' of its operating point, as
+# pairs of the node below the copy's instance and its voltage
+proc blocks::operating_point {path c} {
+    if {![file exists $path]} {
+        error "blocks: no operating point $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set nodes {}
+    foreach {line node value} [regexp -all -inline -line "^xt_$c\\.(\\S+) = (\\S+)\\s*\$" $text] {
+        if {![string match *#* $node]} {
+            lappend nodes $node $value
+        }
+    }
+    if {[llength $nodes] < 40} {
+        error "blocks: only [expr {[llength $nodes] / 2}] nodes in the operating point $path"
+    }
+    return $nodes
+}
+
 # TIA copies at zero input for the offset over dies, and one more copy inside
 # a wrapper that sets the kit's mismatch switch to 0 for every device below
 # it, at 64 uA differential, whose I_REF and R_F must be the plain header's
-proc blocks::tia_mismatch_run {dir header copies} {
+# Newton started from zero failed on eleven copies in one run and ngspice
+# fell back to a transient operating point, so every copy starts from the
+# nominal amplifier's operating point.
+proc blocks::tia_mismatch_run {dir header copies nodes} {
     set deck [head "esstilt model block run, amplifier mismatch" $header]
     append deck [supply]
     append deck [tia_subcircuit]
@@ -858,6 +884,12 @@ proc blocks::tia_mismatch_run {dir header copies} {
         append deck [tia_copy $c]
     }
     append deck [string map {"dc 0 ac 1" "dc 32u"} [tia_copy check tia_nominal]]
+    foreach {node value} $nodes {
+        foreach c $copies {
+            append deck ".nodeset v(xt_$c.$node)=$value\n"
+        }
+        append deck ".nodeset v(xt_check.xw.$node)=$value\n"
+    }
     append deck [tight_options]
     append deck ".option klu\n.control\nop\n"
     set names {iref_check r_f_check}
@@ -928,7 +960,7 @@ proc blocks::nominal {dir} {
     # amplifier
     set tia [tia_nominal_run $dir $header]
     dict set runs tia [dict get $tia log]
-    foreach name {rf tau tia_offset i_ref r_f} {
+    foreach name {rf tau tia_offset i_ref r_f operating_point} {
         dict set parameters $name [dict get $tia $name]
     }
     lassign [dict get $tia noise] frequencies density
@@ -994,7 +1026,7 @@ proc blocks::mismatch {dir seed nominal} {
 
     # amplifier offsets and the check of the header copy
     set copies [range $tia_copies]
-    set tia [tia_mismatch_run $dir $header $copies]
+    set tia [tia_mismatch_run $dir $header $copies [dict get $nominal operating_point]]
     dict set runs tia_mismatch [dict get $tia log]
     set values [dict get $tia values]
     dict set parameters sigma_tia [sigma [lmap c $copies {dict get $values offset_$c}]]
