@@ -4,6 +4,7 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
+source [file join [file dirname [info script]] .. scripts blocks.tcl]
 
 # ----------------------------------------------------------------------------
 # Timeline
@@ -229,3 +230,27 @@ bench::figure gap_min_ns [expr {[tcl::mathfunc::min {*}$all_gaps] * 1e9}]
 bench::figure gap_max_ns [expr {[tcl::mathfunc::max {*}$all_gaps] * 1e9}]
 bench::figure gap_count [llength $all_gaps]
 bench::figure gap_step_ns [expr {$longest * 1e9}]
+
+# ----------------------------------------------------------------------------
+# Model on the same stream
+# ----------------------------------------------------------------------------
+# Parameters from block runs at this corner. The transistors are silent in
+# transient, so the model runs without its noise sources here.
+set model_dir [file join $dir model]
+file mkdir $model_dir
+set parameters [blocks::nominal $model_dir]
+set params [file join $model_dir params.txt]
+blocks::write_params $params $parameters 0
+set stream [file join $model_dir stream.txt]
+bench::write_stream $stream [bench::stream_bits $levels $first_rise $period $stop_time]
+set vvp [bench::compile_model $model_dir model_record]
+lassign [bench::run_model $vvp [file join $model_dir record.log] \
+    [list params=$params stream=$stream out=[file join $model_dir record.txt] nonoise]] text model_cpu
+set model_record [bench::read_model_record [file join $model_dir record.txt]]
+set model_mean [bench::model_window_mean $model_record $window_start $window_stop]
+
+puts "system: the figures below come from the real-number model, not the transistors"
+bench::figure model_level_v $model_mean
+bench::figure model_trim_code [lindex [dict get $model_record code] end]
+bench::figure model_agree_pct [expr {abs($model_mean - $mean) / 1.6 * 100.0}]
+bench::figure model_cpu_s $model_cpu

@@ -168,6 +168,33 @@ module esstilt_model #(
         return value_of[i];
     endfunction
 
+    // The mismatch spreads come as a whole set or not at all. A file without
+    // them serves the nominal die alone, and draw_die refuses it.
+    bit spreads_known = 1'b0;
+
+    task take_spreads(input string path);
+        string names [$];
+        int    present;
+        for (int i = 0; i < 5; i++) names.push_back($sformatf("sigma_w%0d", i));
+        names.push_back("sigma_wh");
+        names.push_back("sigma_ip");
+        names.push_back("sigma_in");
+        names.push_back("sigma_ratio");
+        names.push_back("sigma_cmp");
+        names.push_back("sigma_tia");
+        present = 0;
+        foreach (names[i]) if (count_of[index_of(names[i])] != 0) present++;
+        if (present != 0 && present != names.size())
+            $fatal(1, "model: %s holds %0d of the %0d mismatch spreads", path, present, names.size());
+        spreads_known = present != 0;
+        for (int i = 0; i < 6; i++) sigma_weight[i] = spreads_known ? take(names[i]) : 0.0;
+        sigma_ip    = spreads_known ? take("sigma_ip")    : 0.0;
+        sigma_in    = spreads_known ? take("sigma_in")    : 0.0;
+        sigma_ratio = spreads_known ? take("sigma_ratio") : 0.0;
+        sigma_cmp   = spreads_known ? take("sigma_cmp")   : 0.0;
+        sigma_tia   = spreads_known ? take("sigma_tia")   : 0.0;
+    endtask
+
     task load(input string path);
         int    file;
         int    line_number;
@@ -229,21 +256,13 @@ module esstilt_model #(
         for (int p = 0; p < PAIRS; p++) ip_nominal[p] = take($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
         for (int p = 0; p < PAIRS; p++) in_nominal[p] = take($sformatf("in_%0d_%0d", p / 32 + 1, p % 32));
         for (int p = 0; p < PAIRS; p++) delay[p]      = take($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
-        for (int i = 0; i < 5; i++) begin
-            weight_nominal[i] = take($sformatf("trim_w%0d", i));
-            sigma_weight[i]   = take($sformatf("sigma_w%0d", i));
-        end
+        for (int i = 0; i < 5; i++) weight_nominal[i] = take($sformatf("trim_w%0d", i));
         weight_nominal[5]     = take("trim_wh");
-        sigma_weight[5]       = take("sigma_wh");
         rf                    = take("rf");
         tau                   = take("tau");
         tia_offset_nominal    = take("tia_offset");
         cmp_threshold_nominal = take("cmp_threshold");
-        sigma_ip              = take("sigma_ip");
-        sigma_in              = take("sigma_in");
-        sigma_ratio           = take("sigma_ratio");
-        sigma_cmp             = take("sigma_cmp");
-        sigma_tia             = take("sigma_tia");
+        take_spreads(path);
         pair_white            = take("noise_pair_white");
         pair_corner           = take("noise_pair_corner");
         bias_white            = take("noise_bias_white");
@@ -313,6 +332,7 @@ module esstilt_model #(
 
     task draw_die();
         real ratio;
+        if (!spreads_known) $fatal(1, "model: the parameter file holds no mismatch spreads, so no die can be drawn");
         ratio = 1.0 + sigma_ratio * gauss_die();
         for (int p = 0; p < PAIRS; p++) begin
             ip[p] = ip_nominal[p] * (1.0 + sigma_ip * gauss_die());

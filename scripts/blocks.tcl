@@ -485,9 +485,14 @@ proc blocks::parameter_names {} {
     return $names
 }
 
-proc blocks::write_params {path parameters} {
+# Without spreads the mismatch sigmas are left out, which serves the
+# model's nominal die alone
+proc blocks::write_params {path parameters {spreads 1}} {
     set text ""
     foreach name [parameter_names] {
+        if {!$spreads && [string match sigma_* $name]} {
+            continue
+        }
         if {![dict exists $parameters $name]} {
             error "blocks: parameter $name is missing"
         }

@@ -49,6 +49,7 @@ proc target_test {} {
         {tclsh tests/noise_latch_test.tcl}
         {tclsh tests/model_test.tcl}
         {tclsh tests/spectrum_test.tcl}
+        {tclsh tests/blocks_test.tcl}
     } {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]

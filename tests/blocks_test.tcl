@@ -177,6 +177,16 @@ runner::case params_written_one_a_line {
     runner::true [expr {[lsearch -glob $lines "extra *"] < 0}] "an unknown name was written"
 }
 
+runner::case params_without_spreads {
+    set parameters [dict remove [round_parameters] sigma_ip sigma_tia]
+    set path [blocks::write_params [file join $dir nominal.txt] $parameters 0]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    runner::true [expr {[llength $lines] == 64 * 3 + 16}] "[llength $lines] lines, expected 208"
+    runner::true [expr {[lsearch -glob $lines "sigma_*"] < 0}] "a spread was written"
+}
+
 runner::case params_refuse_a_missing_entry {
     set parameters [dict remove [round_parameters] delay_1_17]
     runner::fails {blocks::write_params [file join $dir missing.txt] $parameters} "delay_1_17"

@@ -203,6 +203,22 @@ runner::case line_without_value_fails {
     refused short [lreplace $nominal 0 0 "ip_1_0"] "is not 'name value'"
 }
 
+runner::case nominal_die_needs_no_spreads {
+    set path [file join $dir params_nospreads.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^sigma_}]
+    run_record $path [stream nospreads 4 10] +nonoise
+}
+
+runner::case drawn_die_needs_spreads {
+    set path [file join $dir params_nospreads_drawn.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^sigma_}]
+    runner::fails {run_record $path [stream nospreads_drawn 4 10] +nonoise +die_seed=3} "holds no mismatch spreads"
+}
+
+runner::case partial_spreads_fail {
+    refused partial [lsearch -all -inline -not -regexp $nominal {^sigma_tia }] "10 of the 11 mismatch spreads"
+}
+
 runner::case missing_parameter_file_fails {
     runner::fails {run_record [file join $dir absent.txt] [stream refusal 4 10] +nonoise} "cannot open"
 }
