@@ -360,7 +360,72 @@ schematic array.
 
 .. image:: gen_array_layout.png
 
-7. Verification
+7. Real-number model
+--------------------
+
+model/esstilt_model.sv is a real-number SystemVerilog model of the analog part,
+run in Icarus with the product logic (rtl/esstilt_logic.sv) around it. Each of
+the 64 pairs has its own P and N current with its own mismatch draw, its own
+white and 1/f noise, which does not depend on the code, and its own activation
+delay. The two benches alternate in DRZ, and each pair delivers a full half
+period shifted by its delay, since the charge stored on a floating drain in
+the gap reaches the next connected node. The TIA is its DC transimpedance and
+one pole, and the coherent noise of the bias lines is one process for both
+benches, scaled by the delivering bench's code c = (2n - 32) / 32, so that its
+power goes with c squared. The trim factor multiplies every N current, and the
+comparator decides at the rising edge of CMPCLK against its threshold. The
+pole is integrated exactly between clock edges and activation times.
+
+Every parameter comes from block runs that the bench using the model makes at
+its own corner, with the generator array extracted. The table below lists
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - Unit currents, trim weights
+     - bias, trim_dac and both arrays, every drain held at VDD/2, one
+       operating point a trim state
+   * - Pair and bias noise densities
+     - the same circuit, .noise of one pair alone and of one bench at full
+       scale, separated into the pair's own part and the coherent part, each
+       fitted as white x (1 + corner / f) from 10 Hz to 50 kHz
+   * - Transimpedance, pole, TIA offset and noise
+     - tia on its own bias block with the harness loads, operating points at
+       0 and 64 uA, .ac and .noise
+   * - Comparator threshold
+     - comparator on the TIA's source impedance, bisection with a fresh
+       transient a trial
+   * - Activation delays
+     - phase_gen driving all 64 steer cells through the phase lines, each
+       cell's A and B current sensed on its own
+   * - Mismatch sigmas (model bench only)
+     - a header copy with the kit's mismatch switch on and a fixed seed,
+       six dies of bias, trim_dac and one array, ten of the TIA and ten of
+       the comparator, with a nominal copy that must give the plain header's
+       I_REF and R_F within 0.1%
+
+The model bench runs 1,000 seeded mismatch draws of the search with the
+comparator's and the TIA's offsets, a 1 kHz half-scale sine from a
+second-order modulator for the second harmonic (a Hann-windowed transform of
+2,048 means of 32 clocks), and a 16 ms record at full scale whose noise must
+agree with the model's own density. The tilt noise is that density times the
+squared response of the mirror of the Frigerio paper (*Modeling and
+Experimental Verification of the Impact of Noise Sources on Projection
+Accuracy of MEMS Linear Micromirrors for Raster Scanning Applications*,
+section 3.1, equation 1: 700 Hz, Q of 100, 13 degrees for 0.8 V), integrated
+from 10 Hz to 50 kHz at full scale, since a record long enough for the mirror
+to ring up would take seconds of 2 MHz clocks.
+
+The model holds no static nonlinearity of the TIA and no modulation of its
+virtual ground, which the Frigerio paper names (section 4) as the cause of a
+second harmonic near -72 dBc in its circuit simulations. DRZ with unit taps
+leaves the model linear in the tap bits, so its second harmonic shows the
+modulator and the model's noise alone.
+
+8. Verification
 ---------------
 
 ngspice has no periodic noise analysis and its devices are silent in

@@ -120,10 +120,12 @@ cases. Each was run on the shortest bench that shows it.
      - post_pct and pre_pct are computed from the summed device currents of
        each bench's 32 P and 32 N generators in the verify slot, and the worse
        bench is reported. The net current through R_F is printed beside them
-       (post_sum_pct). The model's comparator and TIA offsets wait for the
-       model.
-     - *calib* at every corner and in 20 mismatch samples. The model part is
-       on the pending list.
+       (post_sum_pct). The model's 1,000 search draws take the comparator's
+       and the TIA's offsets from their block mismatch runs at the same
+       corner (finding B6), so the model's residue holds them too.
+     - *calib* at every corner and in 20 mismatch samples, and *model* at
+       every corner (cal_worst_pct, 1.31% at tt in the *model run* of
+       081f917).
    * - C2
      - A short reset during operation at the slow corner leaves the output far
        from zero when the first decision is taken 15 clocks later, and the MSB
@@ -153,7 +155,9 @@ benches and a clean-clone CI run), and the plan of the corners and the layout
 was reviewed again. Each finding below was run on the bench named beside it.
 Figures marked *whole run* are from ``signoff run signoff/esstilt.toml`` with
 the extracted array (the clean-clone CI run of commit f1cc701), and those marked
-*crossings* from ``make crossings`` (doc/crossings.rst).
+*crossings* from ``make crossings`` (doc/crossings.rst). Findings B6 and B8 were
+closed with the model, and their figures marked *model run* are from
+``signoff sim signoff/esstilt.toml model`` of commit 081f917 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +249,27 @@ the extracted array (the clean-clone CI run of commit f1cc701), and those marked
        says so.
      - tests/bench_test.tcl kills an ngspice run and checks the message.
        doc/speed.rst gives the memory of the whole run.
+   * - B6
+     - Block runs through the sign-off header carry no mismatch, since
+       signoff loads the kit's mismatch only for rows with samples, so the
+       model's 1,000 draws would land on one code. A hand-written mismatch
+       section of the model library would load nominal resistors and
+       capacitors at every corner.
+     - high
+     - The model bench writes a copy of the header with MC_MM_SWITCH=1 and
+       the fixed seed 20261221. One run of it holds six copies of bias,
+       trim_dac and one extracted gen_array, ten TIA copies on their own
+       bias blocks and ten comparators, and the kit draws mismatch per
+       instance, so each copy is one die. One more bias and TIA copy sits in
+       a subcircuit declared with MC_MM_SWITCH=0, which makes every device
+       under it nominal inside the same run. Its I_REF and R_F must equal
+       the plain header's within 0.1%, and a unit, trim weight, comparator
+       or TIA sigma of zero fails the bench.
+     - *model* at every corner: check_iref_pct and check_rf_pct, and the
+       sigmas it prints (tt *model run*: I_REF -0.0002%, R_F 0, unit sigma
+       1.17% P and 0.62% N, comparator 0.85 mV, TIA 1.70 mV).
+       tests/blocks_test.tcl refuses a header without the switch or the
+       seed line.
    * - B7
      - Splitting each generator into two W=2 fingers for a per-tap centroid
        moves the extracted devices into another model bin, which LVS does
@@ -255,6 +280,21 @@ the extracted array (the clean-clone CI run of commit f1cc701), and those marked
        dummies, so the bench's P total and N total share the centroid.
      - ``signoff run signoff/gen_array.toml``: DRC, LVS (128 devices, 70
        ports) and the noise row with the array extracted.
+   * - B8
+     - A time-domain tilt record cannot fit in CI, since the mirror rings up
+       over 45 ms and its noise bandwidth is about 11 Hz.
+     - medium
+     - tilt_mdeg is the model's own output density at full scale (the one
+       its record program writes) times the mirror's squared response and
+       (13 degrees / 0.8 V) squared, integrated from 10 Hz to 50 kHz on
+       40,000 points spaced in log. A 16 ms record of the model at full
+       scale checks its time-domain noise against the same density from
+       2 kHz to 50 kHz, and the bench prints no tilt figure if it disagrees.
+       Below 2 kHz the density is not checked by a record.
+     - *model* at every corner: noise_check_low and noise_check_high, and
+       tilt_mdeg (tt *model run*: 0.95, 1.03 and 2.66 mdeg rms).
+       tests/spectrum_test.tcl checks the mirror's noise bandwidth of
+       pi f0 Q / 2 and the density interpolation.
    * - B9
      - The drain margin was printed for the far pair only.
      - low

@@ -348,3 +348,53 @@ W=0.42 pull-down. In the gap deck the shortest gaps stayed where they were
 corner, to 2.19 ns, 2.88 ns and 1.71 ns at tt, slow_cold and fast_hot
 (``signoff sim`` of 0f51829 without the change against a3c6104 with it).
 
+
+27. The activation run stalled on KLU
+-------------------------------------
+
+The block run that reads each pair's activation delay (phase_gen, all 64
+steer cells and both extracted arrays) needed about 30 Newton iterations a
+time point with KLU against 2 with the sparse solver, and 40 ns of it took
+378 s of CPU. The deck now runs on the sparse solver with a 5 MHz clock and
+ends before the second rising edge, which takes about 210 s at tt.
+
+28. The mismatch run's check copy missed I_REF by Newton tolerance alone
+------------------------------------------------------------------------
+
+The nominal copy inside the mismatch run (a wrapper that sets the kit's
+mismatch switch to 0) must give the plain header's I_REF within 0.1%. At the
+default reltol of 1e-3 the two operating points differed by 0.15% with no
+mismatch at all. At 1e-5 the amplifier's operating points failed gmin and
+source stepping and became transient ones, whose transimpedance read 0.14%
+low. The block runs take their operating points at reltol 1e-4, where Newton
+converges and the check copy matches the plain header within 2e-6, and a run
+that falls back to a transient operating point fails.
+
+29. Eleven amplifier copies found no operating point from zero
+--------------------------------------------------------------
+
+With ten mismatch copies of the TIA and the check copy in one deck, Newton
+from zero failed and ngspice fell back to a transient operating point. The
+copies now start from the nominal amplifier's operating point as nodesets.
+
+30. The model's noise record read 31% low in one band
+-----------------------------------------------------
+
+After the model's pair noise was lumped for speed, a 16,384-clock record with
+the bench's seed read 0.69 times the model's density from 2 kHz to 10 kHz,
+while seeds 5 and 6 read 0.97 and 1.00, and every source alone agreed within
+the scatter. The record was too short for its band: over seeds 7 to 11 a
+32,768-clock record reads 0.87 to 1.20 there and 0.97 to 1.03 from 10 kHz to
+50 kHz. The bench now takes 32,768 clocks and holds the two bands within 30%
+and 15% of the density, about three times that scatter.
+
+31. The amplifier block run refused slow_cold and fast_hot
+----------------------------------------------------------
+
+The TIA block run drives 64 uA differential and checked the output against
+0.4 V within 10%. That holds only for the typical resistor. At slow_cold R_F
+is 6,970 Ohm and the output 0.446 V, so the run stopped there and at fast_hot
+before any model figure was printed. In the circuit the full-scale current
+follows 1 / R_REF, so full scale stays at 0.8 V, but a fixed test current
+does not. The run now checks the output against 64 uA times the feedback
+resistor's own value at the same operating point, within 1%.

@@ -660,8 +660,11 @@ proc blocks::tia_nominal_run {dir header} {
         }
     }
     set rf [expr {([dict get $values vplus] - [dict get $values vminus]) / 128e-6}]
-    if {abs([dict get $values vplus] - [dict get $values offset] - 0.4) > 0.04} {
-        error "blocks: 64 uA differential gave [dict get $values vplus] V, not near 0.4 V"
+    # The loop must hold the transimpedance at the feedback resistor's own
+    # value, which follows the resistor corner
+    set expected [expr {64e-6 * [dict get $values r_f]}]
+    if {abs([dict get $values vplus] - [dict get $values offset] - $expected) > 0.01 * $expected} {
+        error "blocks: 64 uA differential gave [dict get $values vplus] V, not within 1% of R_F x 64 uA ($expected V)"
     }
     lassign [spectrum [file join $dir tia_ac.txt] zmag] frequencies magnitudes
     set pole [corner_frequency $frequencies $magnitudes]
