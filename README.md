@@ -89,7 +89,8 @@ of the runs and the CPU of each CI run.
 
 Two commands do the work on a fresh machine of this kind (Debian with the
 sky130A kit under PDK_ROOT, ngspice 45, Icarus Verilog 13, Magic, netgen,
-KLayout and signoff on PATH):
+KLayout and signoff on PATH, and Debian's tcllib for the model bench's
+transforms):
 
 | What | Command |
 |---|---|
@@ -121,9 +122,11 @@ the specification's lock, and holds each figure to its limit.
 `signoff run signoff/gen_array.toml` judges the drawn array alone: zero DRC
 errors, an LVS match and the noise row on a bench of the extracted array
 alone (benches/array_noise.sp), under the locked limits of
-signoff/gen_array.limits.toml. Each configuration carries a
-planted fault (a [[fault]] entry with its patch in tests/faults/) that the run
-must catch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+signoff/gen_array.limits.toml. Each configuration carries planted faults
+([[fault]] entries with their patches in tests/faults/) that the run must
+catch: a small Miller capacitor of the TIA and trim switches driven from the
+wrong inverter in the models configuration, a floating dummy gate in the
+array's. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its
 reason, which CI prints.
 
@@ -133,6 +136,7 @@ reason, which CI prints.
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf, and the top level esstilt.sp |
 | rtl/ | tap register and start-up search, and the d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the analog part and its Icarus programs |
 | benches/ | ngspice decks and Tcl command benches |
 | scripts/ | Tcl measurements, deck writing and the make targets |
 | layout/ | Magic script of the generator array and its plot |
