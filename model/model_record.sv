@@ -5,39 +5,9 @@
 
 module model_record;
 
-    localparam real PERIOD     = 500.0;
-    localparam real FIRST_RISE = 250.0;
-    localparam real RELEASE    = 30000.0;
+    `include "model_harness.svh"
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        bs = 1'b0;
-    logic        cmp;
-    logic [31:0] tap1;
-    logic [31:0] tap2;
-    logic [4:0]  trim;
-    logic        trimh;
-    logic        cal;
-    logic        cmpclk;
-    logic        done;
-
-    esstilt_logic logic_core (.*);
-
-    esstilt_model model (
-        .clk    (clk),
-        .tap1   (tap1),
-        .tap2   (tap2),
-        .trim   (trim),
-        .trimh  (trimh),
-        .cal    (cal),
-        .cmpclk (cmpclk),
-        .cmp    (cmp)
-    );
-
-    initial begin
-        #(FIRST_RISE) clk = 1'b1;
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    localparam real RELEASE = 30000.0;
 
     // RST_N rises 1 ns after the falling edge at 30 us, clear of the edge
     initial #(RELEASE + 1.0) rst_n = 1'b1;

@@ -62,7 +62,7 @@ proc bench::compile_logic {dir} {
 proc bench::compile_model {dir program} {
     variable root
     set output [file join $dir $program.vvp]
-    exec iverilog -g2012 -o $output [file join $root rtl esstilt_logic.sv] \
+    exec iverilog -g2012 -I [file join $root model] -o $output [file join $root rtl esstilt_logic.sv] \
         [file join $root model esstilt_model.sv] [file join $root model $program.sv]
     return $output
 }

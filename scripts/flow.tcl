@@ -29,7 +29,7 @@ proc target_rtl {} {
         rtl/esstilt_logic.sv tests/logic/search_tb.sv
     file mkdir build/model
     foreach program {model_record model_draws} {
-        run iverilog -g2012 -Wall -o build/model/$program.vvp \
+        run iverilog -g2012 -Wall -I model -o build/model/$program.vvp \
             rtl/esstilt_logic.sv model/esstilt_model.sv model/$program.sv
     }
 }

@@ -13,34 +13,12 @@ namespace eval measure {
 # Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames
 # ----------------------------------------------------------------------------
 proc measure::read_table {path} {
-    if {![file exists $path]} {
-        error "measure: no table $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [read_lines $path]
     if {[llength $lines] < 3} {
         error "measure: table $path has fewer than two rows"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set width [llength $names]
-    set columns [lrepeat $width {}]
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $width} {
-            error "measure: $path line $row has [llength $values] values, expected $width"
-        }
-        set index 0
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "measure: $path line $row holds '$value', not a number"
-            }
-            lset columns $index end+1 $value
-            incr index
-        }
-    }
+    set columns [number_columns $path [lrange $lines 1 end] [llength $names] 2]
     set table [dict create]
     foreach name $names column $columns {
         dict set table [string tolower $name] $column
@@ -317,19 +295,33 @@ proc measure::integrate_noise {frequencies density low high} {
 # ----------------------------------------------------------------------------
 # Whitespace columns of numbers with no header, exactly count a line
 proc measure::read_columns {path count} {
+    set lines [read_lines $path]
+    if {[llength $lines] < 2} {
+        error "measure: table $path has fewer than two rows"
+    }
+    return [number_columns $path $lines $count 1]
+}
+
+proc measure::read_lines {path} {
     if {![file exists $path]} {
         error "measure: no table $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set columns [lrepeat $count {}]
-    set row 0
+    return $lines
+}
+
+# Columns of lines that each hold width numbers, the first of them line
+# first of the file
+proc measure::number_columns {path lines width first} {
+    set columns [lrepeat $width {}]
+    set row [expr {$first - 1}]
     foreach line $lines {
         incr row
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $count} {
-            error "measure: $path line $row has [llength $values] values, expected $count"
+        if {[llength $values] != $width} {
+            error "measure: $path line $row has [llength $values] values, expected $width"
         }
         set index 0
         foreach value $values {
@@ -339,9 +331,6 @@ proc measure::read_columns {path count} {
             lset columns $index end+1 $value
             incr index
         }
-    }
-    if {$row < 2} {
-        error "measure: table $path has fewer than two rows"
     }
     return $columns
 }
