@@ -122,12 +122,13 @@ supply ramp starts.
 
 The table below gives the figures of the named benches in one whole
 ``signoff run`` of each configuration, the clean-clone CI run of commit
-a3c6104. Every figure is from transistors, with the generator arrays
-extracted from their layout and the other blocks as schematics with estimated
-wire loads. The mismatch samples ran at tt; those at slow_cold and fast_hot
-were last run by ``make crossings`` of c774d7b, before the array was redrawn
-(worst 0.962% and 1.145%). The real-number model is not built, so no model
-figure exists. The drain margin is the smallest Vds - Vdsat of the generators
+37f22fc. The figures down to the phase gap are from transistors, with the
+generator arrays extracted from their layout and the other blocks as
+schematics with estimated wire loads. The mismatch samples ran at tt; those at
+slow_cold and fast_hot were last run by ``make crossings`` of c774d7b, before
+the array was redrawn (worst 0.962% and 1.145%). The rows marked *model* come
+from the real-number model of section 7 on the parameters of block runs at the
+same corner. The drain margin is the smallest Vds - Vdsat of the generators
 and cascodes of pairs 0, 15, 16 and 31 of both benches over the density
 window. The phase gap is read by the gap deck at a 0.1 ns step limit, with 64
 steer cells on the phase lines.
@@ -255,12 +256,42 @@ steer cells on the phase lines.
      - 2.73, 2.88
      - 1.62, 1.71
      - phase_gap
-   * - Model against transistors (% FS)
+   * - Model against transistors at 1/8, 1/2, 7/8 (% FS)
      - at most 0.5
-     - not built
-     - not built
-     - not built
-     -  
+     - 0.100, 0.000, 0.101
+     - 0.087, 0.003, 0.098
+     - 0.002, 0.001, 0.004
+     - system, *model* and transistors
+   * - Final trim code of the model's search
+     - reported
+     - 16.5
+     - 16.5
+     - 15.5
+     - system, *model*
+   * - P/N imbalance, worst of 1,000 mismatch draws (%)
+     - at most 3
+     - 1.31
+     - 1.27
+     - 1.06
+     - model, *model*
+   * - Second harmonic, 1 kHz half-scale sine (dBc)
+     - at most -70 (stretch)
+     - -97.1
+     - -97.1
+     - -97.0
+     - model, *model*
+   * - Tilt noise, 700 Hz and Q = 100 mirror, full scale (mdeg rms)
+     - recorded
+     - 2.66
+     - 2.61
+     - 2.76
+     - model, *model* density
+   * - Output noise 10 Hz to 50 kHz, full scale (uV rms)
+     - reported
+     - 52.5
+     - 51.4
+     - 55.1
+     - model, *model* density
 
 The curves below are from the same run at tt: the 7/8 system run from the
 supply ramp through the search, the 1/8 level and the step, and the static
@@ -424,6 +455,16 @@ virtual ground, which the Frigerio paper names (section 4) as the cause of a
 second harmonic near -72 dBc in its circuit simulations. DRZ with unit taps
 leaves the model linear in the tap bits, so its second harmonic shows the
 modulator and the model's noise alone.
+
+In the CI run of 37f22fc the model's full-scale output noise from its own
+density (52.5, 51.4 and 55.1 uV rms at tt, slow_cold and fast_hot) lies within
+2% of the transistors' .noise estimate (53.3, 52.3 and 55.7 uV rms), and its
+DC levels lie within 0.101% of full scale of the transistors'. The model's
+search ends on 16.5 at tt and slow_cold, where the transistors end on 15.5,
+because the pre-trim imbalance at code 16 is 0.06% to 0.11%, a fraction of
+the 0.5% step, so the first decision rests on about half a millivolt. That
+step makes most of the 0.1% between the two at 1/8 and 7/8. At fast_hot both
+end on 15.5 and agree within 0.004%.
 
 8. Verification
 ---------------

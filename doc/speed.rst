@@ -482,3 +482,96 @@ kit's devices are expanded, before the transient. The total CPU is still far
 above the aim of 12,000 s, so a machine of this kind with 2 cores would need
 about three hours.
 
+
+9. The model and its block runs
+-------------------------------
+
+The real-number model runs in Icarus with the product logic around it. Each
+half clock period is one closed-form step: the exact response of the output
+and of its integral to each pair's shifted window is a fixed coefficient for
+a die, and the sums over a tap word come from tables indexed by its bytes.
+The table below compares one system record of the transistors with the same
+record of the model, without its noise since the transistors are silent in
+transient (``signoff sim`` of the system bench, and the model on the same
+stream with that run's block parameters).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Transistors, ngspice CPU (s)
+     - Model, Icarus CPU (s)
+     - Ratio
+   * - tt, density 1/2 (commit 081f917)
+     - 1,305
+     - 0.064
+     - about 20,000
+   * - slow_cold, density 7/8 (commit 081f917, model on 37f22fc)
+     - 1,660
+     - 0.106
+     - about 15,700
+
+The model's CPU includes Icarus's start-up and the reading of its parameter
+file, and not its compilation (under 0.2 s). Both records meet the aim of
+10,000 times. In the CI run of 37f22fc (section 10) the nine system records
+of the model took 0.062 s to 0.104 s beside transistor transients of 1,406 s
+to 1,946 s, 13,500 to 25,800 times faster, the least at fast_hot, density
+1/8.
+
+The model bench spends most of its time in its block runs. In ``signoff sim``
+at the three corners (commits 081f917 and 5d80b21) they took 413 s to 453 s of
+CPU: the activation run (phase_gen with all 64 steer cells and both arrays)
+159 s to 212 s and 2.51 GB, the six mismatch dies of the arrays 121 s to
+179 s, the ten mismatch comparators 49 s to 70 s, and the nominal arrays,
+amplifier and comparator under a minute together. The model's own records
+took 73 s to 76 s (1,000 draws 15 s, the sine's 65,600 clocks 39 s, the
+noise record's 32,800 clocks 20 s). The system bench adds its nominal block
+runs to each whole-circuit run, about 270 s of CPU at tt, of which the
+activation run is 212 s. A TMAX of 1 ns in place of 0.2 ns cut that run to
+118 s but moved the delays of bench 2 by up to 0.4 ns, and 0.5 ns saved only
+a third, so the run keeps 0.2 ns.
+
+10. CI with the model
+---------------------
+
+The clean-clone CI run of 37f22fc on this 8-core machine passed in 4,913 s of
+wall time with 29,104 s of CPU, against 3,427 s and 20,317 s for a3c6104
+before the model. The sign-off of the models configuration took 3,953 s for
+its rows and 749 s for its two faults, which signoff runs after the rows, and
+``make test`` (382 cases) about 3 minutes. The table below gives the model's
+share, from the logs of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU (s)
+   * - system benches' own block runs (activation run 215 s to 328 s)
+     - 9
+     - 246 to 394 each, 2,877 in all
+   * - system benches' model records
+     - 9
+     - 0.06 to 0.10 each
+   * - model bench, block runs (activation 315 s to 371 s, mismatch arrays
+       180 s to 292 s)
+     - 3
+     - 700 to 761 each
+   * - model bench, model records
+     - 3
+     - 108 to 110 each
+   * - model fault (the model bench again at every corner)
+     - 3
+     - about as much as the model bench
+
+The same block runs took 413 s to 453 s in ``signoff sim`` alone, so seven
+runs side by side cost them about 60% more. The run grew by 25 minutes, where
+the aim for the model bench and the agreement runs together was 10. About 12
+minutes of it come from the rows, where the nine system runs each grew by
+four to six minutes and the model bench ran late in the schedule, and 12 from
+the model fault, which reruns the whole model bench at three corners after
+the rows. The activation run is the largest single cost, run twelve times
+with the fault, so the levers are a cheaper activation run (its operating
+point alone of 64 steer cells and both arrays takes about a minute), and
+fewer mismatch dies. Neither was tried after this run. The whole CI stays
+inside the 90 minutes set for it.

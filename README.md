@@ -36,11 +36,12 @@ replaces the schematic in every whole-circuit bench.
 
 The table below gives the specification's limits, the project's own rows and
 the figures of the benches named beside them, from one whole `signoff run` of
-each configuration (the clean-clone CI run of commit a3c6104). Every figure
-comes from transistor-level circuits with the generator arrays extracted from
-their layout (capacitance only) and the other blocks as schematics with
-estimated wire loads. The real-number model is not built, so no figure comes
-from a model.
+each configuration (the clean-clone CI run of commit 37f22fc). The rows down
+to the drain margin come from transistor-level circuits with the generator
+arrays extracted from their layout (capacitance only) and the other blocks as
+schematics with estimated wire loads. The rows marked *model* come from the
+real-number model (model/esstilt_model.sv), run on parameters that block runs
+of those transistors gave at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -63,7 +64,11 @@ from a model.
 | Start-up, from the start of a 10 us ramp (us) | at most 20 | 11.4 | 12.4 | 10.7 | startup |
 | Phase gap at the farthest cell, shortest and longest (ns) | 1.5 to 3 (own rows) | 2.05, 2.19 | 2.73, 2.88 | 1.62, 1.71 | phase_gap |
 | Smallest generator drain margin, Vds - Vdsat (mV) | reported | 96.1 | 90.9 | 109.0 | system |
-| Model against transistors (% FS) | at most 0.5 | not built | not built | not built | |
+| Model against transistors at 1/8, 1/2, 7/8 (% FS) | at most 0.5 | 0.100, 0.000, 0.101 | 0.087, 0.003, 0.098 | 0.002, 0.001, 0.004 | system, *model* and transistors |
+| P/N imbalance, worst of 1,000 mismatch draws (%) | at most 3 | 1.31 | 1.27 | 1.06 | model, *model* |
+| Second harmonic, 1 kHz half-scale sine (dBc) | at most -70 (stretch) | -97.1 | -97.1 | -97.0 | model, *model* |
+| Tilt noise through the 700 Hz, Q = 100 mirror, full scale (mdeg rms) | recorded | 2.66 | 2.61 | 2.76 | model, *model* density |
+| Output noise 10 Hz to 50 kHz, full scale (uV rms) | reported | 52.5 | 51.4 | 55.1 | model, *model* density |
 
 Every row of the specification that the transistors carry is met at all three
 corners and in the 20 mismatch samples, and so are the project's own rows.
@@ -72,18 +77,28 @@ for reference. signoff marks the rows of the models configuration "met on the
 schematic", because every block but gen_array is still a schematic, while
 `signoff run signoff/gen_array.toml` ends SIGNOFF PASS on the drawn array.
 `signoff run signoff/esstilt.toml` ends SIGNOFF OPEN, and its open rows, the
-model, the logic bench and the flow, stand in signoff/pending. The mismatch
+logic bench and the flow, stand in signoff/pending. The model meets its
+agreement and calibration rows at every corner. Its search ends on 16.5 where
+the transistors end on 15.5 at tt and slow_cold, since the pre-trim imbalance
+there (0.06% and 0.11%) leaves the first decision within a fraction of a
+step of the threshold, and that step is most of the 0.1% of full scale
+between the two at 1/8 and 7/8. The model's second harmonic shows only the
+modulator and the model's noise, since the model holds no nonlinearity of the
+TIA (doc/datasheet.rst, section 7). The mismatch
 samples at slow_cold and fast_hot were last run by `make crossings` of
 c774d7b (worst 0.962% and 1.145%, doc/crossings.rst), before the array was
 redrawn.
 
-The CI run took 3,427 s of wall time and 20,317 s of CPU on a machine of 8
+The CI run took 4,913 s of wall time and 29,104 s of CPU on a machine of 8
 cores, seven simulations at a time beside the array's configuration. ngspice
-CPU of the nine system runs was 1,346 s to 2,065 s each (14,453 s in all).
-The system bench takes the search with the plain step control and loosens it
-only after the last decision, which cut a 20-clock slice to 61.9% to 65.3% of
-the CPU of commit 1448746's slice run beside it; doc/speed.rst gives the CPU of every bench, the memory
-of the runs and the CPU of each CI run.
+CPU of the nine system runs' transients was 1,406 s to 1,946 s each, and each
+system run adds its own block runs for the model, 246 s to 394 s. The model
+bench at three corners and its planted fault added the rest, so CI grew by 25
+minutes where the aim for the model's runs was 10, although it stays inside
+90 minutes (doc/speed.rst, section 10). The system bench takes the
+search with the plain step control and loosens it only after the last
+decision; doc/speed.rst gives the CPU of every bench, the memory of the runs
+and the CPU of each CI run.
 
 ## 3. Use
 
