@@ -775,8 +775,7 @@ module esstilt_model #(
     endtask
 
     // Every pair parks at once when CAL rises
-    task park();
-        advance(now());
+    task clear_sums();
         for (int k = 0; k < 3; k++) begin
             p_now[k]        = 0.0;
             n_now[k]        = 0.0;
@@ -785,6 +784,11 @@ module esstilt_model #(
             n_before[k]     = 0.0;
             noise_before[k] = 0.0;
         end
+    endtask
+
+    task park();
+        advance(now());
+        clear_sums();
         settling = 1'b0;
         half_start = -1.0;
         delivering = 0;
@@ -804,14 +808,7 @@ module esstilt_model #(
     initial begin
         if ($test$plusargs("nonoise")) noise_on = 1'b0;
         cmp = 1'b0;
-        for (int k = 0; k < 3; k++) begin
-            p_now[k]        = 0.0;
-            n_now[k]        = 0.0;
-            noise_now[k]    = 0.0;
-            p_before[k]     = 0.0;
-            n_before[k]     = 0.0;
-            noise_before[k] = 0.0;
-        end
+        clear_sums();
         for (int s = 0; s < SOURCES; s++) sample[s] = 0.0;
     end
 

@@ -101,33 +101,14 @@ proc bench::write_stream {path bits} {
 # Clock record of model_record: end time, mean output over the clock, trim
 # code, CAL and DONE, one clock a line. Returns the columns by name.
 proc bench::read_model_record {path} {
-    if {![file exists $path]} {
-        error "bench: no model record $path"
+    set lines [measure::read_lines $path]
+    if {[llength $lines] < 2} {
+        error "bench: model record $path holds fewer than two clocks"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
     set names {time vdiff code cal done}
     set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set row 0
-    foreach line $lines {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "bench: model record $path line $row has [llength $values] values, expected [llength $names]"
-        }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} {
-                error "bench: model record $path line $row holds '$value', not a number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    if {$row < 2} {
-        error "bench: model record $path holds fewer than two clocks"
+    foreach name $names column [measure::number_columns $path $lines [llength $names] 1] {
+        dict set columns $name $column
     }
     return $columns
 }

@@ -927,6 +927,7 @@ proc blocks::tia_mismatch_run {dir header copies nodes} {
 # ----------------------------------------------------------------------------
 proc blocks::nominal {dir} {
     variable pairs
+    variable trim_states
     variable fit_low
     variable fit_high
     set header [bench::env_path SIGNOFF_HEADER]
@@ -944,7 +945,7 @@ proc blocks::nominal {dir} {
         }
     }
     set sums [dict create]
-    foreach state {c16 c0 b0 b1 b2 b3 h} {
+    foreach {state code half} $trim_states {
         dict set sums $state [dict get $values nsum_${state}_0]
     }
     set parameters [dict merge $parameters [trim_weights $sums]]
@@ -1000,6 +1001,7 @@ proc blocks::nominal {dir} {
 
 proc blocks::mismatch {dir seed nominal} {
     variable pairs
+    variable trim_states
     variable array_copies
     variable tia_copies
     variable comparator_copies
@@ -1019,7 +1021,7 @@ proc blocks::mismatch {dir seed nominal} {
         lappend p_copies [lmap k [range $pairs] {dict get $values ip_${c}_1_$k}]
         lappend n_copies [lmap k [range $pairs] {dict get $values in_${c}_1_$k}]
         set sums [dict create]
-        foreach state {c16 c0 b0 b1 b2 b3 h} {
+        foreach {state code half} $trim_states {
             dict set sums $state [dict get $values nsum_${state}_$c]
         }
         lappend weights [trim_weights $sums]

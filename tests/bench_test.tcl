@@ -118,5 +118,50 @@ runner::case imbalance_of_a_dead_side_fails {
     runner::fails {bench::imbalance [pair_record -64e-6 1e-6] 0 2e-6} "not near 64 uA"
 }
 
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# Clocks of 500 ns ending at 1 us to 5 us with means 1 to 5 V
+proc model_record_file {name lines} {
+    global dir
+    set path [file join $dir $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set model_lines {}
+foreach k {1 2 3 4 5} {
+    lappend model_lines [format "%.6e %d.0 15.5 0 1" [expr {0.5e-6 + $k * 0.5e-6}] $k]
+}
+
+runner::case model_window_takes_whole_clocks {
+    set record [bench::read_model_record [model_record_file model_known.txt $model_lines]]
+    # the clocks ending at 2 us, 2.5 us and 3 us (3, 4 and 5 V) lie inside
+    # 1.5 us to 3 us, and the one ending at 1.5 us starts before it
+    runner::near [bench::model_window_mean $record 1.5e-6 3.0e-6] 4.0 1e-12
+    runner::near [lindex [dict get $record code] end] 15.5 1e-12
+}
+
+runner::case model_window_outside_record_fails {
+    set record [bench::read_model_record [model_record_file model_known.txt $model_lines]]
+    runner::fails {bench::model_window_mean $record 10e-6 12e-6} "no clock between"
+}
+
+runner::case model_record_garbled_fails {
+    set path [model_record_file model_garbled.txt [lreplace $model_lines 2 2 "2e-6 3.0x 15.5 0 1"]]
+    runner::fails {bench::read_model_record $path} "not a number"
+}
+
+runner::case model_record_short_row_fails {
+    set path [model_record_file model_short.txt [lreplace $model_lines 2 2 "2e-6 3.0 15.5 0"]]
+    runner::fails {bench::read_model_record $path} "expected 5"
+}
+
+runner::case model_record_missing_fails {
+    runner::fails {bench::read_model_record [file join $dir absent.txt]} "no table"
+}
+
 file delete -force $dir
 runner::finish
