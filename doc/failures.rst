@@ -398,3 +398,14 @@ before any model figure was printed. In the circuit the full-scale current
 follows 1 / R_REF, so full scale stays at 0.8 V, but a fixed test current
 does not. The run now checks the output against 64 uA times the feedback
 resistor's own value at the same operating point, within 1%.
+
+32. The system bench's model run asked for mismatch spreads
+-----------------------------------------------------------
+
+The first system runs with the model stopped after their transistor
+figures, because the model's parameter file needed every mismatch sigma,
+and the system bench makes no mismatch runs (its transistors carry none).
+The model now takes the sigmas as a whole set or not at all. A file without
+them serves the nominal die, and a mismatch draw on such a file stops with
+an error, so the system bench writes its parameters without spreads and the
+model bench with them.
