@@ -76,16 +76,6 @@ set draws_vvp  [bench::compile_model $dir model_draws]
 set record_vvp [bench::compile_model $dir model_record]
 set model_cpu  0.0
 
-# Clock means of a model record from clock first on, count of them
-proc record_means {path first count} {
-    set record [bench::read_model_record $path]
-    set means [lrange [dict get $record vdiff] $first [expr {$first + $count - 1}]]
-    if {[llength $means] != $count} {
-        error "model: $path holds [llength $means] clocks from clock $first, $count needed"
-    }
-    return $means
-}
-
 # ----------------------------------------------------------------------------
 # Search over mismatch draws
 # ----------------------------------------------------------------------------
@@ -140,7 +130,7 @@ bench::write_stream $stream [lrange $bits 1 end]
 lassign [bench::run_model $record_vvp [file join $dir sine.log] \
     [list params=$params stream=$stream out=[file join $dir sine.txt] seed=$seed]] text cpu
 set model_cpu [expr {$model_cpu + $cpu}]
-set means [record_means [file join $dir sine.txt] $sine_first $sine_clocks]
+set means [bench::model_clock_means [file join $dir sine.txt] $sine_first $sine_clocks]
 set samples {}
 for {set i 0} {$i < $sine_clocks} {incr i 32} {
     lappend samples [expr {[tcl::mathop::+ {*}[lrange $means $i [expr {$i + 31}]]] / 32.0}]
@@ -171,7 +161,7 @@ set density_path [file join $dir density.txt]
 lassign [bench::run_model $record_vvp [file join $dir noise.log] \
     [list params=$params stream=$stream out=[file join $dir noise.txt] seed=[expr {$seed + 1}] density=$density_path]] text cpu
 set model_cpu [expr {$model_cpu + $cpu}]
-set means [record_means [file join $dir noise.txt] $noise_first $noise_clocks]
+set means [bench::model_clock_means [file join $dir noise.txt] $noise_first $noise_clocks]
 lassign [spectrum::welch $means [expr {1.0 / $period}] 2048] frequencies estimate
 set table [measure::read_columns $density_path 2]
 lassign $table table_f table_s

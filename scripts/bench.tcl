@@ -113,6 +113,16 @@ proc bench::read_model_record {path} {
     return $columns
 }
 
+# Clock means of a model record from clock first on, count of them
+proc bench::model_clock_means {path first count} {
+    set record [read_model_record $path]
+    set means [lrange [dict get $record vdiff] $first [expr {$first + $count - 1}]]
+    if {[llength $means] != $count} {
+        error "bench: $path holds [llength $means] clocks from clock $first, $count needed"
+    }
+    return $means
+}
+
 # Mean of the clock means whose clock lies inside start to stop
 proc bench::model_window_mean {record start stop} {
     variable period
@@ -216,6 +226,7 @@ proc bench::switch_current {instance name models} {
 # levels holds density and start time pairs. BS is low before the first start
 # and changes 1 ns after falling clock edges. Bit k of a density d in eighths
 # is the carry of a first-order accumulator, so the ones are evenly spread.
+# A density may be a fraction of an eighth, such as 0.25 for 1/32.
 # Returns the bit set at each falling edge from first_rise + period / 2 on,
 # while the edge is before stop.
 proc bench::stream_bits {levels first_rise period stop} {
@@ -233,7 +244,7 @@ proc bench::stream_bits {levels first_rise period stop} {
         set accumulator [expr {$accumulator + $density}]
         set bit [expr {$accumulator >= 8 ? 1 : 0}]
         if {$bit} {
-            incr accumulator -8
+            set accumulator [expr {$accumulator - 8}]
         }
         lappend bits $bit
         set time [expr {$time + $period}]

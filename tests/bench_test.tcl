@@ -119,6 +119,20 @@ runner::case imbalance_of_a_dead_side_fails {
 }
 
 # ----------------------------------------------------------------------------
+# Bit streams
+# ----------------------------------------------------------------------------
+runner::case stream_of_eighths_spreads_its_ones {
+    set bits [bench::stream_bits {3 0} 250e-9 500e-9 [expr {250e-9 + 16 * 500e-9}]]
+    runner::true [expr {$bits eq {0 0 1 0 0 1 0 1 0 0 1 0 0 1 0 1}}] "3/8 gave '$bits'"
+}
+
+runner::case stream_of_a_fraction_of_an_eighth {
+    set bits [bench::stream_bits {0.25 0} 250e-9 500e-9 [expr {250e-9 + 64 * 500e-9}]]
+    runner::true [expr {[tcl::mathop::+ {*}$bits] == 2 && [lsearch -all $bits 1] eq {31 63}}] \
+        "1/32 gave ones at '[lsearch -all $bits 1]'"
+}
+
+# ----------------------------------------------------------------------------
 # Model records
 # ----------------------------------------------------------------------------
 # Clocks of 500 ns ending at 1 us to 5 us with means 1 to 5 V
@@ -147,6 +161,15 @@ runner::case model_window_takes_whole_clocks {
 runner::case model_window_outside_record_fails {
     set record [bench::read_model_record [model_record_file model_known.txt $model_lines]]
     runner::fails {bench::model_window_mean $record 10e-6 12e-6} "no clock between"
+}
+
+runner::case model_clock_means_take_count_from_first {
+    set means [bench::model_clock_means [model_record_file model_known.txt $model_lines] 1 3]
+    runner::true [expr {$means eq {2.0 3.0 4.0}}] "clocks 1 to 3 gave '$means'"
+}
+
+runner::case model_clock_means_past_the_end_fail {
+    runner::fails {bench::model_clock_means [model_record_file model_known.txt $model_lines] 3 3} "3 needed"
 }
 
 runner::case model_record_garbled_fails {
