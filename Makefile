@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # Makefile  build, tests and sign-off of esstilt
 # ----------------------------------------------------------------------------
-TCLSH ?= tclsh
-FLOW  := $(TCLSH) scripts/flow.tcl
+TCLSH      ?= tclsh
+FLOW       := $(TCLSH) scripts/flow.tcl
+PLOTS_RUN  ?= build/signoff/esstilt
+PLOTS_NAME ?= run in $(PLOTS_RUN)
 
-.PHONY: all rtl layout test system slice crossings signoff clean
+.PHONY: all rtl layout test system slice crossings plots signoff clean
 
 all: rtl layout
 
@@ -25,6 +27,9 @@ slice: rtl layout
 
 crossings: rtl layout
 	$(FLOW) crossings
+
+plots: rtl
+	$(FLOW) plots '$(PLOTS_RUN)' '$(PLOTS_NAME)'
 
 signoff: rtl layout
 	$(FLOW) signoff

@@ -145,6 +145,18 @@ proc target_crossings {} {
     run tclsh scripts/crossings.tcl
 }
 
+# The datasheet's curves from a whole sign-off's run folders, with the
+# model programs of build/model. Not part of CI.
+proc target_plots {{run build/signoff/esstilt} {name ""}} {
+    require gnuplot
+    require vvp
+    set command [list tclsh scripts/plots.tcl $run]
+    if {$name ne ""} {
+        lappend command $name
+    }
+    run {*}$command
+}
+
 # Every configuration, seven simulations at a time (2.6 GB each)
 proc target_signoff {} {
     require signoff
@@ -157,11 +169,13 @@ proc target_clean {} {
     file delete -force build
 }
 
-if {$argc != 1 || [info procs target_[lindex $argv 0]] eq ""} {
+set target target_[lindex $argv 0]
+if {$argc < 1 || [info procs $target] eq "" || $argc - 1 > [llength [info args $target]]} {
     puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|signoff|clean"
+    puts stderr "       tclsh scripts/flow.tcl plots \[RUN_FOLDER \[RUN_NAME\]\]"
     exit 2
 }
-if {[catch {target_[lindex $argv 0]} message]} {
+if {[catch {$target {*}[lrange $argv 1 end]} message]} {
     puts stderr $message
     exit 1
 }
