@@ -172,7 +172,7 @@ foreach corner $corners {
 }
 
 plot dc_density.png {
-set title "DC level error against stream density, @RUN@\nlines the model on each corner's block parameters without noise, points the transistors with the generator array extracted"
+set title "DC level error against stream density, @RUN@\nmodel lines on block parameters without noise, transistor points with the array extracted"
 set xlabel "stream density"
 set ylabel "level error (% of full scale)"
 set xrange [0:1]
