@@ -293,14 +293,66 @@ steer cells on the phase lines.
      - 55.1
      - model, *model* density
 
-The curves below are from the same run at tt: the 7/8 system run from the
-supply ramp through the search, the 1/8 level and the step, and the static
-noise densities of the noise bench.
+4.1 Curves
+~~~~~~~~~~
 
-.. image:: step_tt.png
+The curves below are drawn by ``make plots`` (scripts/plots.tcl) from the run
+folders of the CI run of 37f22fc, the run of the table above. Each caption
+says whether a curve comes from the transistors with the generator arrays
+extracted or from the model.
 
-.. image:: noise_tt.png
+.. figure:: dc_density.png
 
+   DC level error against stream density. The points are the system runs of
+   the transistors with the arrays extracted at 1/8, 1/2 and 7/8. The lines
+   are the model without noise on each corner's block parameters, every 1/32
+   of density, and lie within 0.002% of full scale of a straight line.
+
+.. figure:: noise_corners.png
+
+   Static output noise density at full scale and at midscale, the .noise
+   estimate of the transistors with the arrays extracted at each corner, with
+   the model's own full-scale density at tt. The full-scale figures are 53.3,
+   52.3 and 55.7 uV rms from 10 Hz to 50 kHz, and the midscale figures 17.3,
+   18.0 and 16.6 uV rms.
+
+.. figure:: step_tt.png
+
+   The system run at 7/8 at tt, transistors with the arrays extracted: supply
+   ramp, search, 1/8 and the step to 7/8, and the step against the 1% band of
+   its own 128-clock mean. The clock means enter the band 20.0 us after the
+   step.
+
+.. figure:: calibration_draws.png
+
+   P/N imbalance of the worse bench after the search in the model's 1,000
+   seeded mismatch draws at each corner, with the comparator's and the TIA's
+   offsets, beside the same draws at code 16 before any trim. The worst draws
+   after the search are 1.31%, 1.27% and 1.06% (means 0.36%, 0.37% and 0.34%),
+   against the limit of 3%.
+
+.. figure:: h2_tt.png
+
+   Spectrum of the model's 1 kHz half-scale sine at tt with its noise, 2,048
+   means of 32 clocks under a Hann window. The second harmonic reads
+   -97.1 dBc, where a pure sine of the same frequency through the same
+   transform reads -97.6 dBc, so the figure is the floor of the transform
+   rather than a distortion of the model. The third harmonic reads -98.2 dBc
+   on the model's noise.
+
+.. figure:: tilt_noise.png
+
+   Tilt-angle noise density through the 700 Hz, Q = 100 mirror from the
+   model's full-scale output density, with the rms from 10 Hz up at tt. The
+   figures are 2.66, 2.61 and 2.76 mdeg rms, and the mirror's resonance
+   carries all but 0.58 mdeg of them.
+
+.. figure:: calib_hold.png
+
+   P/N imbalance after the search at the corner's own temperature, and with
+   the code found there held at 0 C and at 85 C, transistors with the arrays
+   extracted (calib_hold). The worst is 0.85%, against the 3% of the
+   project's own row.
 
 5. Blocks
 ---------

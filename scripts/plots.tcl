@@ -224,13 +224,6 @@ set arrow from 50000, graph 0 to 50000, graph 1 nohead dt 2
 set label "10 Hz to 50 kHz" at 30, graph 0.06
 }
 
-plot noise_tt.png [string cat $noise_axes {
-set title "Output noise density at tt, static .noise estimate, generator array extracted, @RUN@"
-set key top right
-plot "@FS_TT@" using 1:($2*1e9) every ::1 with lines lw 2 lc rgb "#7b2ca0" title "full scale, @FS_RMS_TT@ uV rms", \
-     "@MID_TT@" using 1:($2*1e9) every ::1 with lines lw 2 lc rgb "#1a9a6c" title "midscale, @MID_RMS_TT@ uV rms"
-}] $map
-
 plot noise_corners.png [string cat $noise_axes {
 set title "Output noise density, static .noise estimate, generator array extracted, @RUN@\nsolid: full scale, dashed: midscale, dotted: model at full scale"
 set key top right spacing 1.1

@@ -123,10 +123,10 @@ packages it needs, builds, runs the tests and the whole sign-off of both
 configurations in signoff/ side by side, and prints its wall and CPU time.
 
 Two sets of files are generated and committed with their generators: the
-synthetic records of tests/cases by tests/cases/make_cases.tcl, and the plots
-doc/step_tt.png and doc/noise_tt.png by scripts/plots.tcl (gnuplot) from a
-whole sign-off's run folders. doc/gen_array_layout.png is drawn by
-layout/plot.py from the built layout.
+synthetic records of tests/cases by tests/cases/make_cases.tcl, and the
+datasheet's curves (doc/*.png but the layout) by `make plots`
+(scripts/plots.tcl, gnuplot) from a whole sign-off's run folders.
+doc/gen_array_layout.png is drawn by layout/plot.py from the built layout.
 
 ## 4. Sign-off
 
