@@ -25,8 +25,10 @@ proc target_rtl {} {
     file mkdir build/rtl
     run iverilog -g2012 -Wall -o build/rtl/esstilt_cosim.vvp \
         rtl/esstilt_logic.sv rtl/esstilt_cosim.sv
-    run iverilog -g2012 -Wall -o build/rtl/search_tb.vvp \
-        rtl/esstilt_logic.sv tests/logic/search_tb.sv
+    foreach program {logic_bench logic_reset} {
+        run iverilog -g2012 -Wall -I model -o build/rtl/$program.vvp \
+            rtl/esstilt_logic.sv model/esstilt_model.sv benches/$program.sv
+    }
     file mkdir build/model
     foreach program {model_record model_draws} {
         run iverilog -g2012 -Wall -I model -o build/model/$program.vvp \
@@ -45,7 +47,7 @@ proc target_test {} {
     foreach step {
         {tclsh tests/measure_test.tcl}
         {tclsh tests/bench_test.tcl}
-        {vvp -n build/rtl/search_tb.vvp}
+        {vvp -n build/rtl/logic_bench.vvp +params=tests/cases/model_params.txt}
         {tclsh tests/noise_latch_test.tcl}
         {tclsh tests/model_test.tcl}
         {tclsh tests/spectrum_test.tcl}
