@@ -67,6 +67,18 @@ proc bench::compile_model {dir program} {
     return $output
 }
 
+# A program of benches/ with the product logic and the model, compiled
+# afresh in the run folder like the model programs
+proc bench::compile_bench {dir program} {
+    variable root
+    set output [file join $dir $program.vvp]
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -o $output [file join $root rtl esstilt_logic.sv] \
+            [file join $root model esstilt_model.sv] [file join $root benches $program.sv]} message]} {
+        error "bench: benches/$program.sv did not compile: $message"
+    }
+    return $output
+}
+
 # Runs a compiled model program with plusargs, its output into log. Returns
 # the output and the program's CPU time. Icarus exits non-zero on $fatal,
 # and any line of error or fatal fails the run as well.
@@ -560,6 +572,60 @@ proc bench::imbalance {record start stop} {
     }
     set drop [measure::window_mean $times [measure::column $record rdrop] $start $stop]
     return [list $worst [expr {$drop / 0.8 * 100.0}]]
+}
+
+# ----------------------------------------------------------------------------
+# Logic programs
+# ----------------------------------------------------------------------------
+# Passed and failed counts of a self-checking program, from its one closing
+# line 'N passed, N failed', which must agree with its FAIL lines
+proc bench::check_counts {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {\mpassed\M.*\mfailed\M} $line] && ![string match "FAIL *" $line]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "bench: the program printed no line 'N passed, N failed'"
+    }
+    if {[llength $lines] > 1} {
+        error "bench: the program printed [llength $lines] count lines, one expected"
+    }
+    if {![regexp {^(\d+) passed, (\d+) failed$} [lindex $lines 0] -> passed failed]} {
+        error "bench: the count line '[lindex $lines 0]' is not 'N passed, N failed'"
+    }
+    set passed [scan $passed %d]
+    set failed [scan $failed %d]
+    set listed [regexp -all -line {^FAIL } $text]
+    if {$listed != $failed} {
+        error "bench: the program printed $listed FAIL lines and a count of $failed failed"
+    }
+    if {$passed + $failed == 0} {
+        error "bench: the program ran no check"
+    }
+    return [list $passed $failed]
+}
+
+# Unknown output bits and samples of the reset test, from its one line
+# 'N unknown output bits in N samples'
+proc bench::unknown_outputs {text} {
+    set lines [regexp -all -inline -line {^.*\munknown output bits\M.*$} $text]
+    if {[llength $lines] == 0} {
+        error "bench: the reset test printed no line 'N unknown output bits in N samples'"
+    }
+    if {[llength $lines] > 1} {
+        error "bench: the reset test printed [llength $lines] count lines, one expected"
+    }
+    if {![regexp {^(\d+) unknown output bits in (\d+) samples$} [lindex $lines 0] -> unknown samples]} {
+        error "bench: the count line '[lindex $lines 0]' is not 'N unknown output bits in N samples'"
+    }
+    set unknown [scan $unknown %d]
+    set samples [scan $samples %d]
+    if {$samples == 0} {
+        error "bench: the reset test took no sample"
+    }
+    return [list $unknown $samples]
 }
 
 # ----------------------------------------------------------------------------

@@ -48,6 +48,7 @@ proc target_test {} {
         {tclsh tests/measure_test.tcl}
         {tclsh tests/bench_test.tcl}
         {vvp -n build/rtl/logic_bench.vvp +params=tests/cases/model_params.txt}
+        {tclsh tests/logic_test.tcl}
         {tclsh tests/noise_latch_test.tcl}
         {tclsh tests/model_test.tcl}
         {tclsh tests/spectrum_test.tcl}
