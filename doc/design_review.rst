@@ -12,7 +12,8 @@ The plan was reviewed before design work, and again for a second set of cases
 after the first circuits. Each finding below gives the failing case, its
 severity, the fix that the design carries and the test or run that covers it.
 Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
-*comparator* and *startup* are benches of ``signoff run signoff/esstilt.toml``.
+*comparator*, *startup*, *model*, *logic* and *flow* are benches of
+``signoff run signoff/esstilt.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,9 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
      - medium
      - TRIMH adds half a step after the fifth decision, and the verify slot
        measures the residue with TRIMH on.
-     - tests/logic/search_tb.sv (TRIMH with the fifth decision, final codes)
-       and *calib* (post_pct).
+     - *logic* (TRIMH with the fifth decision, final codes against the
+       model's currents, the residue within half a step after TRIMH) and
+       *calib* (post_pct).
    * - R6
      - The search could start before the bias had settled.
      - medium
@@ -133,7 +135,8 @@ cases. Each was run on the shortest bench that shows it.
      - medium
      - After RST_N rises the logic holds TRIM at 16 for one extra 16-clock
        slot before the first trial, so DONE rises 112 clocks after release.
-     - tests/logic/search_tb.sv (slot positions) and *calib_reset*, which
+     - *logic* (slot positions, resets at both full scales ending on the
+       code of a clean start) and *calib_reset*, which
        resets from negative full scale at slow_cold (post_pct, at most 3%,
        0.253% in the last run).
    * - C3
