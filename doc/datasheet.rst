@@ -104,8 +104,9 @@ output is R_F times the net P minus N current, 4 mV for each 0.5% trim step.
    * - 1 to 16
      - settling slot at TRIM 16, so that an output left from operation decays
    * - 17 to 96
-     - five trial slots, MSB first: the bit is set, the output settles for
-       15 clocks, CMPCLK pulses in the 16th clock, and the bit is kept if CMP
+     - five trial slots, MSB first. The bit is set at the start of the
+       slot, the output settles for 15 clocks, CMPCLK is high for the 15th
+       clock of the slot, and the bit is kept at the end of the slot if CMP
        is high
    * - 96
      - TRIMH rises with the fifth decision and rounds the truncating search
@@ -116,6 +117,42 @@ output is R_F times the net P minus N current, 4 mV for each 0.5% trim step.
 
 The search takes 112 clocks (56 us). The benches release RST_N 30 us after the
 supply ramp starts.
+
+3.3 Logic
+~~~~~~~~~
+
+The logic ``esstilt_logic`` (rtl/esstilt_logic.sv) holds the FIR register,
+both tap registers and the search, 113 registers with an
+asynchronous reset on every one. It has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - CLK, 2 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, low active, released by the bench 30 us after the
+       supply ramp starts
+   * - bs
+     - input
+     - stream bit, shifted in on the rising edge
+   * - cmp
+     - input
+     - CMP from the comparator's SR latch
+   * - tap1[31:0], tap2[31:0]
+     - output
+     - TAP1 from the falling edge and TAP2 from the rising edge, 0 in reset
+   * - trim[4:0], trimh
+     - output
+     - trim code, 16 in reset, and the half-step unit, low in reset
+   * - cal, cmpclk, done
+     - output
+     - high, low and low in reset
 
 4. Characteristics
 ------------------
