@@ -4,7 +4,7 @@
 TCLSH ?= tclsh
 FLOW  := $(TCLSH) scripts/flow.tcl
 
-.PHONY: all rtl layout test system slice crossings signoff clean
+.PHONY: all rtl layout test system slice crossings flow signoff clean
 
 all: rtl layout
 
@@ -25,6 +25,9 @@ slice: rtl layout
 
 crossings: rtl layout
 	$(FLOW) crossings
+
+flow:
+	$(FLOW) flow
 
 signoff: rtl layout
 	$(FLOW) signoff

@@ -50,6 +50,7 @@ proc target_test {} {
         {tclsh tests/model_test.tcl}
         {tclsh tests/spectrum_test.tcl}
         {tclsh tests/blocks_test.tcl}
+        {tclsh tests/flow_test.tcl}
     } {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]
@@ -145,6 +146,14 @@ proc target_crossings {} {
     run tclsh scripts/crossings.tcl
 }
 
+# The search logic through the stock OpenROAD flow, into build/flow
+proc target_flow {} {
+    foreach tool {make yosys openroad klayout} {
+        require $tool
+    }
+    run tclsh flow/flow.tcl build/flow
+}
+
 # Every configuration, seven simulations at a time (2.6 GB each)
 proc target_signoff {} {
     require signoff
@@ -158,7 +167,7 @@ proc target_clean {} {
 }
 
 if {$argc != 1 || [info procs target_[lindex $argv 0]] eq ""} {
-    puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|signoff|clean"
+    puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|flow|signoff|clean"
     exit 2
 }
 if {[catch {target_[lindex $argv 0]} message]} {
