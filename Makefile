@@ -6,7 +6,7 @@ FLOW       := $(TCLSH) scripts/flow.tcl
 PLOTS_RUN  ?= build/signoff/esstilt
 PLOTS_NAME ?= run in $(PLOTS_RUN)
 
-.PHONY: all rtl layout test system slice crossings plots signoff clean
+.PHONY: all rtl layout test system slice crossings plots flow signoff clean
 
 all: rtl layout
 
@@ -30,6 +30,9 @@ crossings: rtl layout
 
 plots: rtl
 	$(FLOW) plots '$(PLOTS_RUN)' '$(PLOTS_NAME)'
+
+flow:
+	$(FLOW) flow
 
 signoff: rtl layout
 	$(FLOW) signoff

@@ -53,6 +53,7 @@ proc target_test {} {
         {tclsh tests/model_test.tcl}
         {tclsh tests/spectrum_test.tcl}
         {tclsh tests/blocks_test.tcl}
+        {tclsh tests/flow_test.tcl}
     } {
         puts "+ [join $step]"
         set status [catch {exec {*}$step 2>@1} output]
@@ -160,6 +161,14 @@ proc target_plots {{run build/signoff/esstilt} {name ""}} {
     run {*}$command
 }
 
+# The search logic through the stock OpenROAD flow, into build/flow
+proc target_flow {} {
+    foreach tool {make yosys openroad klayout} {
+        require $tool
+    }
+    run tclsh flow/flow.tcl build/flow
+}
+
 # Every configuration, seven simulations at a time (2.6 GB each)
 proc target_signoff {} {
     require signoff
@@ -174,7 +183,7 @@ proc target_clean {} {
 
 set target target_[lindex $argv 0]
 if {$argc < 1 || [info procs $target] eq "" || $argc - 1 > [llength [info args $target]]} {
-    puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|signoff|clean"
+    puts stderr "usage: tclsh scripts/flow.tcl rtl|layout|test|system|slice|crossings|flow|signoff|clean"
     puts stderr "       tclsh scripts/flow.tcl plots \[RUN_FOLDER \[RUN_NAME\]\]"
     exit 2
 }
