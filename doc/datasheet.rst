@@ -439,6 +439,9 @@ current at tt.
 6. Layout
 ---------
 
+6.1 Generator array
+~~~~~~~~~~~~~~~~~~~
+
 One bench's generator array is drawn by layout/gen_array.tcl from the kit's
 device generators (``make layout``). Every generator and cascode is one W=4
 finger, as in the schematic and the bias masters, and a generator shares its
@@ -479,6 +482,40 @@ Every whole-circuit bench simulates this extraction in place of the
 schematic array.
 
 .. image:: gen_array_layout.png
+
+6.2 Logic
+~~~~~~~~~
+
+The logic is taken through the stock OpenROAD flow on the kit's sky130hd
+cells by flow/flow.tcl (``make flow``), with one thread and a fixed seed. It
+is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty of the kit with a 2 MHz clock and a 5% derate on cell and net delays
+both ways. Both supplies lie outside 1.71 V to 1.89 V, so they bound the
+IP's range. The interface delays of flow/constraint.sdc follow the benches'
+edges and the steer latches of section 3.1. Synthesis merges TAP2[k] with FIR
+bit k + 1, which holds the same value, so 81 of the 113 registers remain. The
+table below gives the figures of the flow's own reports in the flow bench's
+run of commit 3453b5e (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - standard cells, of them registers
+     - 306, 81
+   * - cell area, die area (um2)
+     - 3,665, 6,981
+   * - detailed-route violations
+     - 0
+   * - worst slack, slow corner, setup and hold (ns)
+     - 0.761 (hold, TAP2 register)
+   * - worst slack, fast corner, setup and hold (ns)
+     - 0.225 (hold)
+   * - worst setup slack over both corners (ns)
+     - 7.02 (CMPCLK output)
+   * - flow time with one thread (s)
+     - 95 wall, 83 CPU in the steps' logs
 
 7. Real-number model
 --------------------
@@ -564,4 +601,41 @@ taps held static, and they say so. A static bench sees one bench delivering all
 the time, which overstates generator flicker by about 3 dB against DRZ.
 The resistors' own noise contributions were not listed in these runs.
 
-Figures not yet met, and parts not yet built, stand in signoff/pending.
+The logic bench (benches/logic_bench.sv) runs the product logic around the
+model in Icarus, on a nominal parameter file with the noise off. It programs
+ten P/N imbalances, among them one at each end of the trim range and one
+whose truncated code leaves more than half a step, and checks every search
+clock by clock against the code that the model's currents call for: the
+settling slot, each CMPCLK pulse and decision, TRIMH, the verify slot, DONE,
+and the residue within half a step after TRIMH. It takes resets at both full
+scales, during operation off the clock edges and during a CMPCLK pulse, and
+checks 64 clocks of taps on both edges and the output level at five
+densities. The reset test (benches/logic_reset.sv) starts with every input
+and register unknown, asserts RST_N while the other inputs are still unknown,
+and counts every output bit that is unknown or floating from then on, through
+the search and 100 clocks of operation.
+
+Each configuration carries planted faults, each a patch that the run applies
+to a copy of the project and a slip that a designer could make. The table
+below lists them with the row that must catch them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tia_miller_cap_small
+     - the TIA's Miller capacitor too small
+     - tia_phase_margin (tia_loop)
+   * - trim_switches_inverted
+     - the trim switches' gates taken from the buffered bit
+     - model_calibration (model)
+   * - search_bit_on_wrong_level
+     - the search clears its trial bit when CMP is high
+     - logic_bench (logic)
+   * - floating_dummy_gate
+     - the dummy generators' gates left untied
+     - lvs of the gen_array configuration
+
+Figures not yet met stand in signoff/pending.
