@@ -409,3 +409,13 @@ The model now takes the sigmas as a whole set or not at all. A file without
 them serves the nominal die, and a mismatch draw on such a file stops with
 an error, so the system bench writes its parameters without spreads and the
 model bench with them.
+
+33. The flow finished on a constraint that named no port
+--------------------------------------------------------
+
+A copy of the logic's constraints with a misspelt port name (bsx) ran through
+the stock flow to a finished design and exit status 0. OpenSTA drops a
+constraint whose object is not found with a warning (STA-0366), so the bus
+input went untimed while every slack still read positive. The flow bench now
+fails on any STA warning in the steps' logs and on any warning of
+check_setup, which the flow's final session writes beside the corner report.
