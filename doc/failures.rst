@@ -415,7 +415,7 @@ model bench with them.
 
 A copy of the logic's constraints with a misspelt port name (bsx) ran through
 the stock flow to a finished design and exit status 0. OpenSTA drops a
-constraint whose object is not found with a warning (STA-0366), so the bus
-input went untimed while every slack still read positive. The flow bench now
+constraint whose object is not found with a warning (STA-0366), so the BS
+input went unconstrained while every slack still read positive. The flow bench now
 fails on any STA warning in the steps' logs and on any warning of
 check_setup, which the flow's final session writes beside the corner report.
