@@ -103,9 +103,9 @@ and the CPU of each CI run.
 ## 3. Use
 
 Two commands do the work on a fresh machine of this kind (Debian with the
-sky130A kit under PDK_ROOT, ngspice 45, Icarus Verilog 13, Magic, netgen,
-KLayout and signoff on PATH, and Debian's tcllib for the model bench's
-transforms):
+sky130A kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, ngspice 45,
+Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on
+PATH, and Debian's tcllib for the model bench's transforms):
 
 | What | Command |
 |---|---|
@@ -118,7 +118,9 @@ configurations,
 `make slice` times the search and 20 switching clocks at each corner with the
 bench's own step control and with the plain one side by side, and
 `make crossings` runs the short benches at the corner crossings
-(doc/crossings.rst). CI runs `bash .ci/run`, which installs the Debian
+(doc/crossings.rst), `make flow` takes the logic through the stock OpenROAD
+flow into build/flow, and `make plots` draws the datasheet's curves from a
+whole sign-off's run folders (gnuplot). CI runs `bash .ci/run`, which installs the Debian
 packages it needs, builds, runs the tests and the whole sign-off of both
 configurations in signoff/ side by side, and prints its wall and CPU time.
 
@@ -139,9 +141,9 @@ errors, an LVS match and the noise row on a bench of the extracted array
 alone (benches/array_noise.sp), under the locked limits of
 signoff/gen_array.limits.toml. Each configuration carries planted faults
 ([[fault]] entries with their patches in tests/faults/) that the run must
-catch: a small Miller capacitor of the TIA and trim switches driven from the
-wrong inverter in the models configuration, a floating dummy gate in the
-array's. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+catch: a small Miller capacitor of the TIA, trim switches driven from the
+wrong inverter and a search that keeps its bit on the wrong comparator level
+in the models configuration, and a floating dummy gate in the array's. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its
 reason, which CI prints.
 
@@ -151,6 +153,7 @@ reason, which CI prints.
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf, and the top level esstilt.sp |
 | rtl/ | tap register and start-up search, and the d_cosim wrapper |
+| flow/ | the logic's script, settings and constraints for the stock OpenROAD flow |
 | model/ | real-number SystemVerilog model of the analog part and its Icarus programs |
 | benches/ | ngspice decks and Tcl command benches |
 | scripts/ | Tcl measurements, deck writing and the make targets |
