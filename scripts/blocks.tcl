@@ -166,20 +166,7 @@ proc blocks::print_lines {path names} {
 
 # Values printed as 'name = value' by print_lines
 proc blocks::read_values {path names} {
-    if {![file exists $path]} {
-        error "blocks: no values file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-            error "blocks: no value $name in $path"
-        }
-        dict set values $name $value
-    }
-    return $values
+    return [measure::named_values $path $names]
 }
 
 # Control lines after a noise analysis, which leaves its integrated plot

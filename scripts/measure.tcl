@@ -312,6 +312,19 @@ proc measure::read_lines {path} {
     return $lines
 }
 
+# Figures printed as 'name = value', each one a number, as a dict
+proc measure::named_values {path names} {
+    set text [join [read_lines $path] \n]
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "measure: $path gives no number for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
 # Columns of lines that each hold width numbers, the first of them line
 # first of the file
 proc measure::number_columns {path lines width first} {

@@ -45,15 +45,7 @@ proc spec {args} {
 
 # Figures 'name = value' of a bench's log, each one a number
 proc figures {path names} {
-    set text [join [measure::read_lines [need $path]] \n]
-    set result [dict create]
-    foreach figure $names {
-        if {![regexp -line "^$figure = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
-            error "plots: $path gives no number for $figure"
-        }
-        dict set result $figure $value
-    }
-    return $result
+    return [measure::named_values [need $path] $names]
 }
 
 # A figure read off again must match the printed one within tolerance

@@ -247,4 +247,22 @@ runner::case plain_columns_garbled_fails {
     runner::fails {measure::read_columns [file join $cases garbled.txt] 2} "not a number"
 }
 
+runner::case named_values_known {
+    set values [measure::named_values [file join $cases named_values.log] {gain offset}]
+    runner::near [dict get $values gain] 12.5 1e-12
+    runner::near [dict get $values offset] -1.5e-3 1e-15
+}
+
+runner::case named_values_missing_name_fails {
+    runner::fails {measure::named_values [file join $cases named_values.log] {gain phase}} "no number for phase"
+}
+
+runner::case named_values_garbled_fails {
+    runner::fails {measure::named_values [file join $cases named_values.log] ratio} "no number for ratio"
+}
+
+runner::case named_values_missing_file_fails {
+    runner::fails {measure::named_values [file join $cases no_such_file.log] gain} "no table"
+}
+
 runner::finish
