@@ -159,7 +159,7 @@ asynchronous reset on every one. It has the ports below.
 
 The table below gives the figures of the named benches in one whole
 ``signoff run`` of each configuration, the clean-clone CI run of commit
-37f22fc. The figures down to the phase gap are from transistors, with the
+4c4e55d. The figures down to the phase gap are from transistors, with the
 generator arrays extracted from their layout and the other blocks as
 schematics with estimated wire loads. The mismatch samples ran at tt; those at
 slow_cold and fast_hot were last run by ``make crossings`` of c774d7b, before
@@ -329,12 +329,36 @@ steer cells on the phase lines.
      - 51.4
      - 55.1
      - model, *model* density
+   * - Logic bench failures, of 1,249 checks
+     - 0
+     - 0
+     -  
+     -  
+     - logic, no corner, *model* around the logic
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     -  
+     -  
+     - logic, reset test, no corner
+   * - Detailed-route violations of the logic
+     - 0
+     - 0
+     -  
+     -  
+     - flow, no corner
+   * - Worst setup or hold slack of the logic, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 0.761, 0.225
+     -  
+     -  
+     - flow, no corner
 
 4.1 Curves
 ~~~~~~~~~~
 
 The curves below are drawn by ``make plots`` (scripts/plots.tcl) from the run
-folders of the CI run of 37f22fc, the run of the table above. Each caption
+folders of the CI run of 4c4e55d, the run of the table above. Each caption
 says whether a curve comes from the transistors with the generator arrays
 extracted or from the model.
 
@@ -495,7 +519,7 @@ IP's range. The interface delays of flow/constraint.sdc follow the benches'
 edges and the steer latches of section 3.1. Synthesis merges TAP2[k] with FIR
 bit k + 1, which holds the same value, so 81 of the 113 registers remain. The
 table below gives the figures of the flow's own reports in the flow bench's
-run of commit 3453b5e (``signoff sim``).
+run in the CI of 4c4e55d.
 
 .. list-table::
    :header-rows: 1
@@ -515,7 +539,7 @@ run of commit 3453b5e (``signoff sim``).
    * - worst setup slack over both corners (ns)
      - 7.02 (CMPCLK output)
    * - flow time with one thread (s)
-     - 95 wall, 83 CPU in the steps' logs
+     - 97 wall, 84 CPU in the steps' logs
 
 7. Real-number model
 --------------------
@@ -582,15 +606,15 @@ second harmonic near -72 dBc in its circuit simulations. DRZ with unit taps
 leaves the model linear in the tap bits, so its second harmonic shows the
 modulator and the model's noise alone.
 
-In the CI run of 37f22fc the model's full-scale output noise from its own
-density (52.5, 51.4 and 55.1 uV rms at tt, slow_cold and fast_hot) lies within
-2% of the transistors' .noise estimate (53.3, 52.3 and 55.7 uV rms), and its
-DC levels lie within 0.101% of full scale of the transistors'. The model's
-search ends on 16.5 at tt and slow_cold, where the transistors end on 15.5,
-because the pre-trim imbalance at code 16 is 0.06% to 0.11%, a fraction of
-the 0.5% step, so the first decision rests on about half a millivolt. That
-step makes most of the 0.1% between the two at 1/8 and 7/8. At fast_hot both
-end on 15.5 and agree within 0.004%.
+In the CI runs of 37f22fc and 4c4e55d the model's full-scale output noise from
+its own density (52.5, 51.4 and 55.1 uV rms at tt, slow_cold and fast_hot)
+lies within 2% of the transistors' .noise estimate (53.3, 52.3 and 55.7 uV
+rms), and its DC levels lie within 0.101% of full scale of the transistors'.
+The model's search ends on 16.5 at tt and slow_cold, where the transistors end
+on 15.5, because the pre-trim imbalance at code 16 is 0.06% to 0.11%, a
+fraction of the 0.5% step, so the first decision rests on about half a
+millivolt. That step makes most of the 0.1% between the two at 1/8 and 7/8. At
+fast_hot both end on 15.5 and agree within 0.004%.
 
 8. Verification
 ---------------

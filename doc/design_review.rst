@@ -453,3 +453,59 @@ marked *CI* are from the clean-clone CI run of commit a3c6104 (``bash
        15.5 at all three corners (doc/speed.rst, section 7). *CI*: code 15.5
        in every system run, and in calib and calib_hold at each corner.
 
+
+5. Review of the logic and its flow
+-----------------------------------
+
+The logic, its benches and the flow's script and constraints were read as a
+design review would read them, together with the runs of the logic bench,
+the reset test and the flow. Figures marked *CI* are from the clean-clone CI
+run of commit 4c4e55d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - An unknown CMP at a decision is taken as a high one, because the
+       search clears its bit only on a known low, so an unknown comparator
+       would leave a wrong code and no unknown output.
+     - low
+     - None in the logic. The comparator evaluates in the 15th clock of
+       every trial slot, a clock before the decision, and its SR latch then
+       holds a known level.
+     - *logic*: the reset test holds CMP unknown until the first CMPCLK and
+       counts the unknown output bits, and the bench checks every decision.
+   * - L2
+     - A constraint that names no port (a misspelt BS) is dropped with a
+       warning, and the stock flow still finishes with exit status 0 and
+       positive slack, so an input can go unconstrained unseen.
+     - medium
+     - The flow bench fails on any STA warning in the steps' logs and on any
+       warning of check_setup (doc/failures.rst, entry 33).
+     - tests/flow_test.tcl (a timer warning and a check_setup warning must
+       fail) and *flow*.
+   * - L3
+     - The stock flow's metrics and final report give the worse corner's
+       setup and hold slack alone, so neither corner's own figure is
+       reported.
+     - medium
+     - The flow's final-report hook writes report_checks of both path
+       groups at each corner in the flow's own final session, and the
+       reader checks the worse corner against the flow's own metrics.
+     - tests/flow_test.tcl (each check group worse at one corner, in both
+       orders) and *flow*.
+   * - L4
+     - RST_N is released without relation to CLK, so registers can leave
+       reset one edge apart.
+     - low
+     - None needed, since the first edge after the release changes only the
+       slot counter's low bit and the first FIR bit. The constraints bound
+       the release to 50 ns, a tenth of a period.
+     - *flow* (the bound is timed at both corners) and *logic* (releases
+       and resets off the clock edges).

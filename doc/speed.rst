@@ -575,3 +575,41 @@ with the fault, so the levers are a cheaper activation run (its operating
 point alone of 64 steer cells and both arrays takes about a minute), and
 fewer mismatch dies. Neither was tried after this run. The whole CI stays
 inside the 90 minutes set for it.
+
+11. CI with the logic bench and the flow
+----------------------------------------
+
+The clean-clone CI run of 4c4e55d on this 8-core machine passed in 3,560 s of
+wall time with 19,186 s of CPU, both configurations ending SIGNOFF PASS. Its
+figures equal those of the CI run of 37f22fc row for row, yet the nine system
+runs took 1,022 s to 1,472 s of ngspice CPU each against 1,406 s to 1,946 s,
+and the model bench's block runs 341 s to 366 s against 700 s to 761 s. The
+same runs thus cost about a quarter less on this machine, and the CI time of
+a single run says little about a change below that spread. The table below
+gives the parts of the run, from the run folders' times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+   * - build and ``make test`` (1,405 cases)
+     - about 160
+   * - rows of the models configuration, seven at a time
+     - 2,660
+   * - flow bench, started 1,998 s into the rows beside calib_reset and the
+       last two system runs
+     - 97 (84 s of CPU in the steps' logs)
+   * - logic bench, started beside it
+     - 1
+   * - three planted faults of the models configuration, after the rows
+       (model fault 755, logic fault 1)
+     - 794
+   * - whole run
+     - 3,560
+
+The flow and the logic bench start as soon as a slot is free after the
+other benches, which the configuration lists first, so they end before the
+last transistor runs and add nothing to the wall time. The specification's
+aim of 30 minutes for CI is not met; the nine system runs alone hold the
+cores for about 40 minutes.

@@ -36,7 +36,7 @@ replaces the schematic in every whole-circuit bench.
 
 The table below gives the specification's limits, the project's own rows and
 the figures of the benches named beside them, from one whole `signoff run` of
-each configuration (the clean-clone CI run of commit 37f22fc). The rows down
+each configuration (the clean-clone CI run of commit 4c4e55d). The rows down
 to the drain margin come from transistor-level circuits with the generator
 arrays extracted from their layout (capacitance only) and the other blocks as
 schematics with estimated wire loads. The rows marked *model* come from the
@@ -69,36 +69,42 @@ of those transistors gave at the same corner.
 | Second harmonic, 1 kHz half-scale sine (dBc) | at most -70 (stretch) | -97.1 | -97.1 | -97.0 | model, *model* |
 | Tilt noise through the 700 Hz, Q = 100 mirror, full scale (mdeg rms) | recorded | 2.66 | 2.61 | 2.76 | model, *model* density |
 | Output noise 10 Hz to 50 kHz, full scale (uV rms) | reported | 52.5 | 51.4 | 55.1 | model, *model* density |
+| Logic bench failures, of 1,249 checks | 0 | 0 | | | logic, no corner, *model* around the logic |
+| Output bits unknown after reset | 0 | 0 | | | logic, reset test, no corner |
+| Detailed-route violations of the logic | 0 | 0 | | | flow, no corner |
+| Worst setup or hold slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.761, 0.225 | | | flow, no corner |
 
-Every row of the specification that the transistors carry is met at all three
-corners and in the 20 mismatch samples, and so are the project's own rows.
-The supply current is a row at tt alone, and the other two corners are given
-for reference. signoff marks the rows of the models configuration "met on the
-schematic", because every block but gen_array is still a schematic, while
-`signoff run signoff/gen_array.toml` ends SIGNOFF PASS on the drawn array.
-`signoff run signoff/esstilt.toml` ends SIGNOFF OPEN, and its open rows, the
-logic bench and the flow, stand in signoff/pending. The model meets its
-agreement and calibration rows at every corner. Its search ends on 16.5 where
-the transistors end on 15.5 at tt and slow_cold, since the pre-trim imbalance
-there (0.06% and 0.11%) leaves the first decision within a fraction of a
-step of the threshold, and that step is most of the 0.1% of full scale
-between the two at 1/8 and 7/8. The model's second harmonic shows only the
-modulator and the model's noise, since the model holds no nonlinearity of the
-TIA (doc/datasheet.rst, section 7). The mismatch
+Every row of the specification is met at all three corners and in the 20
+mismatch samples, and so are the project's own rows. The supply current is a
+row at tt alone, and the other two corners are given for reference. The logic
+and flow rows run once with no corner and stand in the tt column. The flow's
+slack is the worse of setup and hold at each of the kit's slow and fast
+Liberty corners. signoff marks the rows of the models configuration "met on
+the schematic", because every block but gen_array is still a schematic.
+`signoff run signoff/esstilt.toml` and `signoff run signoff/gen_array.toml`
+both end SIGNOFF PASS, and every planted fault is caught. The model's search
+ends on 16.5 where the transistors end on 15.5 at tt and slow_cold, since the
+pre-trim imbalance there (0.06% and 0.11%) leaves the first decision within a
+fraction of a step of the threshold, and that step is most of the 0.1% of
+full scale between the two at 1/8 and 7/8. The model's second harmonic shows
+only the modulator and the model's noise, since the model holds no
+nonlinearity of the TIA, and it lies at the floor of its transform (a pure
+sine reads -97.6 dBc, doc/datasheet.rst, sections 4.1 and 7). The mismatch
 samples at slow_cold and fast_hot were last run by `make crossings` of
 c774d7b (worst 0.962% and 1.145%, doc/crossings.rst), before the array was
 redrawn.
 
-The CI run took 4,913 s of wall time and 29,104 s of CPU on a machine of 8
-cores, seven simulations at a time beside the array's configuration. ngspice
-CPU of the nine system runs' transients was 1,406 s to 1,946 s each, and each
-system run adds its own block runs for the model, 246 s to 394 s. The model
-bench at three corners and its planted fault added the rest, so CI grew by 25
-minutes where the aim for the model's runs was 10, although it stays inside
-90 minutes (doc/speed.rst, section 10). The system bench takes the
-search with the plain step control and loosens it only after the last
-decision; doc/speed.rst gives the CPU of every bench, the memory of the runs
-and the CPU of each CI run.
+The CI run took 3,560 s of wall time and 19,186 s of CPU on a machine of 8
+cores, seven simulations at a time beside the array's configuration. Every
+figure equals that of the CI run of 37f22fc, which took 4,913 s and 29,104 s
+on a machine of the same kind. The same ngspice runs took about a quarter
+less CPU this time, so the difference lies in the machine and not in the
+project (doc/speed.rst, section 11). The specification's aim of
+30 minutes for CI is not met, and signoff/pending says so. The flow took 97 s
+beside the long transistor runs, and the logic bench 1 s. The system bench
+takes the search with the plain step control and loosens it only after the
+last decision; doc/speed.rst gives the CPU of every bench, the memory of the
+runs and the CPU of each CI run.
 
 ## 3. Use
 
