@@ -594,7 +594,7 @@ gives the parts of the run, from the run folders' times.
    * - Part
      - Wall time (s)
    * - build and ``make test`` (1,405 cases)
-     - about 160
+     - about 110
    * - rows of the models configuration, seven at a time
      - 2,660
    * - flow bench, started 1,998 s into the rows beside calib_reset and the
