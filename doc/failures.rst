@@ -419,3 +419,13 @@ constraint whose object is not found with a warning (STA-0366), so the BS
 input went unconstrained while every slack still read positive. The flow bench now
 fails on any STA warning in the steps' logs and on any warning of
 check_setup, which the flow's final session writes beside the corner report.
+
+34. make system stopped after its first density
+-----------------------------------------------
+
+The main job ran signoff sim once a density. A run at 1/8 alone leaves the
+settling row (measured at 7/8) and the supply current (measured at 1/2)
+without a value, so signoff sim exited non-zero after the first run, and
+make stopped there on a fresh clone, with the level rows met. The target now
+makes one signoff sim call with all three densities side by side, so every
+row of the bench gets its run.

@@ -77,12 +77,11 @@ proc target_test {} {
     }
 }
 
-# The main job: the whole-circuit bench at typical, one run a density
+# The main job: the whole-circuit bench at typical, one run a density, side
+# by side, so that each of its rows gets the density that it is measured at
 proc target_system {} {
     require signoff
-    foreach density {1 4 7} {
-        run signoff sim signoff/esstilt.toml system --corner tt --at density=$density
-    }
+    run signoff sim signoff/esstilt.toml system --corner tt --at density=1,4,7 -j 3
 }
 
 # The search and 20 switching clocks after DONE at density 1/2, at each
