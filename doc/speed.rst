@@ -613,3 +613,9 @@ other benches, which the configuration lists first, so they end before the
 last transistor runs and add nothing to the wall time. The specification's
 aim of 30 minutes for CI is not met; the nine system runs alone hold the
 cores for about 40 minutes.
+
+The clean-clone CI run of 08759fe, which leaves unchanged all that CI runs
+(it changes the ``make system`` target and documents), passed in 3,963 s of
+wall time with 20,445 s of CPU, with every figure and verdict as above. Its
+rows took 2,793 s and its faults 1,065 s. The flow started 2,079 s into the
+rows beside calib_reset and the last system run, and took 103 s.

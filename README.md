@@ -95,7 +95,9 @@ c774d7b (worst 0.962% and 1.145%, doc/crossings.rst), before the array was
 redrawn.
 
 The CI run took 3,560 s of wall time and 19,186 s of CPU on a machine of 8
-cores, seven simulations at a time beside the array's configuration. Every
+cores, seven simulations at a time beside the array's configuration. The
+clean-clone CI run of 08759fe, which changes only `make system` and the
+documents, gave the same figures and verdicts in 3,963 s and 20,445 s. Every
 figure equals that of the CI run of 37f22fc, which took 4,913 s and 29,104 s
 on a machine of the same kind. The same ngspice runs took about a quarter
 less CPU this time, so the difference lies in the machine and not in the
