@@ -427,5 +427,9 @@ The main job ran signoff sim once a density. A run at 1/8 alone leaves the
 settling row (measured at 7/8) and the supply current (measured at 1/2)
 without a value, so signoff sim exited non-zero after the first run, and
 make stopped there on a fresh clone, with the level rows met. The target now
-makes one signoff sim call with all three densities side by side, so every
-row of the bench gets its run.
+makes one signoff sim call with all three densities side by side, so all
+three runs are made and print every figure (on a fresh clone of d0665ad:
+0.119%, 0.010% and 0.145% of full scale, 0.563 mA, 20 us). signoff sim still
+exits non-zero, because it counts the two runs without a settling or supply
+figure as unmeasured, so make system ends with an error although every
+figure is met. This is not mended yet.
