@@ -78,7 +78,7 @@ proc target_test {} {
 }
 
 # The main job: the whole-circuit bench at typical, one run a density, side
-# by side, so that each of its rows gets the density that it is measured at
+# by side
 proc target_system {} {
     require signoff
     run signoff sim signoff/esstilt.toml system --corner tt --at density=1,4,7 -j 3

@@ -120,7 +120,10 @@ PATH, and Debian's tcllib for the model bench's transforms):
 | Main job: whole-circuit system bench at tt, densities 1/8, 1/2 and 7/8 | `make system` |
 | Tests | `make test` |
 
-`make` builds the logic for the benches and draws the generator array into
+`make system` makes its three runs and prints every figure, but it still
+ends with an error, because signoff sim counts the settling and supply rows
+as unmeasured in the two runs that do not print them (doc/failures.rst,
+entry 34). `make` builds the logic for the benches and draws the generator array into
 build/layout (`make layout`). `make signoff` runs the whole sign-off of both
 configurations,
 `make slice` times the search and 20 switching clocks at each corner with the
