@@ -275,10 +275,10 @@ module logic_bench;
                 done_after[n] !== 1'b0 || done_mid[n] !== 1'b0) ok = 1'b0;
         check({tag, ": settling slot holds TRIM 16 and CAL high for 16 clocks with no CMPCLK"}, ok);
 
-        // CMPCLK one clock wide in the 15th clock of each decision slot
+        // CMPCLK one clock wide in the 16th clock of each decision slot
         check($sformatf("%s: five one-clock CMPCLK pulses, %0d seen", tag, pulses), pulses == 5);
         for (int k = 0; k < 5 && k < pulses; k++) begin
-            check($sformatf("%s: CMPCLK pulse %0d from rising edge %0d to %0d, in the 15th clock of decision slot %0d",
+            check($sformatf("%s: CMPCLK pulse %0d from rising edge %0d to %0d, in the 16th clock of decision slot %0d",
                             tag, k, pulse_start_edge[k], pulse_end_edge[k], k + 1),
                   pulse_start_edge[k] == 31 + 16 * k && pulse_end_edge[k] == 32 + 16 * k);
             check($sformatf("%s: CMPCLK pulse %0d lasts %.3f ns, one clock", tag, k, pulse_width[k]),

@@ -105,7 +105,7 @@ output is R_F times the net P minus N current, 4 mV for each 0.5% trim step.
      - settling slot at TRIM 16, so that an output left from operation decays
    * - 17 to 96
      - five trial slots, MSB first. The bit is set at the start of the
-       slot, the output settles for 15 clocks, CMPCLK is high for the 15th
+       slot, the output settles for 15 clocks, CMPCLK is high for the 16th
        clock of the slot, and the bit is kept at the end of the slot if CMP
        is high
    * - 96
@@ -122,7 +122,7 @@ supply ramp starts.
 ~~~~~~~~~
 
 The logic ``esstilt_logic`` (rtl/esstilt_logic.sv) holds the FIR register,
-both tap registers and the search, 113 registers with an
+both tap registers and the search, 112 registers with an
 asynchronous reset on every one. It has the ports below.
 
 .. list-table::
@@ -517,7 +517,7 @@ Liberty of the kit with a 2 MHz clock and a 5% derate on cell and net delays
 both ways. Both supplies lie outside 1.71 V to 1.89 V, so they bound the
 IP's range. The interface delays of flow/constraint.sdc follow the benches'
 edges and the steer latches of section 3.1. Synthesis merges TAP2[k] with FIR
-bit k + 1, which holds the same value, so 81 of the 113 registers remain. The
+bit k + 1, which holds the same value, so 81 of the 112 registers remain. The
 table below gives the figures of the flow's own reports in the flow bench's
 run in the CI of 4c4e55d.
 

@@ -476,8 +476,8 @@ run of commit 4c4e55d.
        search clears its bit only on a known low, so an unknown comparator
        would leave a wrong code and no unknown output.
      - low
-     - None in the logic. The comparator evaluates in the 15th clock of
-       every trial slot, a clock before the decision, and its SR latch then
+     - None in the logic. The comparator evaluates in the 16th clock of
+       every trial slot, from the edge before the decision, and its SR latch then
        holds a known level.
      - *logic*: the reset test holds CMP unknown until the first CMPCLK and
        counts the unknown output bits, and the bench checks every decision.
@@ -509,3 +509,47 @@ run of commit 4c4e55d.
        the release to 50 ns, a tenth of a period.
      - *flow* (the bound is timed at both corners) and *logic* (releases
        and resets off the clock edges).
+
+6. Review of the third build
+----------------------------
+
+The third build was read as a design review would read it, with a
+clean-clone CI run of commit 4a1f9c8. The two findings below are taken into
+the design. The other eight (T1, T2 and T4 to T9: the calibration's own
+offsets, a running clock during the search, the operating conditions, the
+model's second harmonic and noise slope, the CI time on a slower machine,
+the flow reports and the agreement at one code) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T3
+     - ``make system`` passed ``--at density=1,4,7``, which signoff sim
+       merges into every row, so the settling and supply rows were demanded
+       at densities where they are not measured and the main job always
+       ended with an error.
+     - high
+     - The target gives no ``--at``, so each row keeps its own densities
+       (doc/failures.rst, entry 34).
+     - ``make system`` on a fresh clone of 4a1f9c8 with the new target:
+       three runs, every row met, status 0.
+   * - T10
+     - Documentation slips: CMPCLK placed in the 15th clock of a slot, 113
+       registers, a table without its sentence, DONE missing from the block
+       diagram, ``patch`` missing from the tool list, a comparison with
+       37f22fc that had no logic or flow rows, the blocks table's missing
+       current column, rows R3 and C2, and three plot captions.
+     - low
+     - Corrected: CMPCLK in the 16th clock (datasheet section 3.2, the logic
+       bench's message and L1), 112 registers of which 81 remain after the
+       flow, the README's block diagram, tool list, repository table and
+       comparison. Still open: the blocks table's current column, R3 and C2,
+       and the captions of the layout, step and tilt plots.
+     - Read against rtl/esstilt_logic.sv and the logic bench's check of
+       each CMPCLK pulse (rising edges 31 + 16k to 32 + 16k).

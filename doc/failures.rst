@@ -426,10 +426,13 @@ check_setup, which the flow's final session writes beside the corner report.
 The main job ran signoff sim once a density. A run at 1/8 alone leaves the
 settling row (measured at 7/8) and the supply current (measured at 1/2)
 without a value, so signoff sim exited non-zero after the first run, and
-make stopped there on a fresh clone, with the level rows met. The target now
-makes one signoff sim call with all three densities side by side, so all
-three runs are made and print every figure (on a fresh clone of d0665ad:
-0.119%, 0.010% and 0.145% of full scale, 0.563 mA, 20 us). signoff sim still
-exits non-zero, because it counts the two runs without a settling or supply
-figure as unmeasured, so make system ends with an error although every
-figure is met. This is not mended yet.
+make stopped there on a fresh clone, with the level rows met. The next
+version made one signoff sim call with all three densities side by side, so
+all three runs were made and print every figure (on a fresh clone of d0665ad:
+0.119%, 0.010% and 0.145% of full scale, 0.563 mA, 20 us). That call still
+exited non-zero, because ``--at density=1,4,7`` is merged into every row that
+the bench feeds, so the settling row was demanded at 1/8 and 1/2 and the
+supply row at 1/8 and 7/8, where neither is measured. The target now gives
+no ``--at``, so each row keeps its own densities and signoff sim makes the
+same three runs. On a fresh clone of 4a1f9c8 with that target it ended with
+status 0 and the same figures.

@@ -77,11 +77,13 @@ proc target_test {} {
     }
 }
 
-# The main job: the whole-circuit bench at typical, one run a density, side
-# by side
+# The main job: the whole-circuit bench at typical, side by side. Each row
+# keeps its own densities, which makes the runs at 1/8, 1/2 and 7/8. An --at
+# argument would be merged into every row and demand the settling and supply
+# figures at densities that do not measure them.
 proc target_system {} {
     require signoff
-    run signoff sim signoff/esstilt.toml system --corner tt --at density=1,4,7 -j 3
+    run signoff sim signoff/esstilt.toml system --corner tt -j 3
 }
 
 # The search and 20 switching clocks after DONE at density 1/2, at each

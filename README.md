@@ -16,7 +16,7 @@ N currents of a pair are equal.
 ## 1. Block diagram
 
 ```
- CLK, BS, RST_N --> logic (rtl/, SystemVerilog) --> TAP1[31:0] TAP2[31:0] TRIM[4:0] TRIMH CAL CMPCLK
+ CLK, BS, RST_N --> logic (rtl/, SystemVerilog) --> TAP1[31:0] TAP2[31:0] TRIM[4:0] TRIMH CAL CMPCLK DONE
                       ^ CMP
  CLK, CAL --> phase_gen --> PH1 PH1B PH2 PH2B CALD CALDB
  VREF --> bias (R_REF) --> VBP VCP VBN VCN --> gen_array x2 --> P[k], N[k]
@@ -97,9 +97,10 @@ redrawn.
 The CI run took 3,560 s of wall time and 19,186 s of CPU on a machine of 8
 cores, seven simulations at a time beside the array's configuration. The
 clean-clone CI run of 08759fe, which changes only `make system` and the
-documents, gave the same figures and verdicts in 3,963 s and 20,445 s. Every
-figure equals that of the CI run of 37f22fc, which took 4,913 s and 29,104 s
-on a machine of the same kind. The same ngspice runs took about a quarter
+documents, gave the same figures and verdicts in 3,963 s and 20,445 s. The
+CI run of 37f22fc, which took 4,913 s and 29,104 s on a machine of the same
+kind, had no logic or flow rows yet, and every figure that it has equals the
+one above. The same ngspice runs took about a quarter
 less CPU this time, so the difference lies in the machine and not in the
 project (doc/speed.rst, section 11). The specification's aim of
 30 minutes for CI is not met, and signoff/pending says so. The flow took 97 s
@@ -112,18 +113,25 @@ runs and the CPU of each CI run.
 
 Two commands do the work on a fresh machine of this kind (Debian with the
 sky130A kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, ngspice 45,
-Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on
-PATH, and Debian's tcllib for the model bench's transforms):
+Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout, patch and
+signoff on PATH, and Debian's tcllib for the model bench's transforms). The
+table below gives the two.
 
 | What | Command |
 |---|---|
 | Main job: whole-circuit system bench at tt, densities 1/8, 1/2 and 7/8 | `make system` |
 | Tests | `make test` |
 
-`make system` makes its three runs and prints every figure, but it still
-ends with an error, because signoff sim counts the settling and supply rows
-as unmeasured in the two runs that do not print them (doc/failures.rst,
-entry 34). `make` builds the logic for the benches and draws the generator array into
+`make system` runs the system bench at tt through `signoff sim`, three runs
+side by side (1/8, 1/2 and 7/8, the densities that the rows name), and
+prints every row, and make takes signoff sim's exit status. On a fresh
+clone of 4a1f9c8 with the target as it stands, on an 8-core machine, every
+row was met and it ended with status 0 after 1,292 s of wall time with the
+build. The runs took 977 s, 937 s and 1,113 s of ngspice CPU and need about
+8 GB of memory together (2.6 GB a run). A row left without its figure made
+signoff sim exit non-zero (doc/failures.rst, entry 34), and a missed row has
+not been tried.
+`make` builds the logic for the benches and draws the generator array into
 build/layout (`make layout`). `make signoff` runs the whole sign-off of both
 configurations,
 `make slice` times the search and 20 switching clocks at each corner with the
@@ -159,6 +167,8 @@ OPEN means that everything that failed stands in signoff/pending with its
 reason, which CI prints.
 
 ## 5. Repository
+
+The table below gives what each folder holds.
 
 | Folder | Contents |
 |---|---|
