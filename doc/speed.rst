@@ -619,3 +619,41 @@ The clean-clone CI run of 08759fe, which leaves unchanged all that CI runs
 wall time with 20,445 s of CPU, with every figure and verdict as above. Its
 rows took 2,793 s and its faults 1,065 s. The flow started 2,079 s into the
 rows beside calib_reset and the last system run, and took 103 s.
+
+12. A measure of CI's length across machines
+--------------------------------------------
+
+Machines of this kind differ by up to about two times in speed, so a CI run
+is also given as its wall time over the ngspice CPU of its own system run at
+tt and density 1/2. The clean clone of 4a1f9c8 on a slower machine took
+7,576 s against 2,082 s, a ratio of 3.64.
+
+The clean-clone CI run of 29e2177, which changes only the ``make system``
+target, a message of the logic bench and documents, passed on an 8-core
+machine in 3,947 s of wall time with 21,143 s of CPU, both configurations
+ending SIGNOFF PASS with every figure as in the CI run of 4c4e55d. Its system
+run at tt and 1/2 took 1,107 s of ngspice CPU, so the ratio is 3.57. The
+table below gives its parts, from the run's log and run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+   * - rows of the models configuration, seven at a time
+     - 2,906
+   * - flow bench, started about 38 minutes into the run beside the last
+       two system runs
+     - 122
+   * - three planted faults of the models configuration, after the rows
+     - 931
+   * - whole run, with the build and ``make test`` (1,405 cases)
+     - 3,947
+
+The nine system runs took 1,065 s to 1,502 s of ngspice CPU each (tt 1,115,
+1,107 and 1,323 s, slow_cold 1,236, 1,186 and 1,502 s, fast_hot 1,065, 1,107
+and 1,317 s at 1/8, 1/2 and 7/8), in the range of the CI run of 4c4e55d, so
+this machine is one of the faster ones. ``make system`` on a fresh clone of
+4a1f9c8 with the same target, three runs side by side and nothing else on
+the machine, took 977 s, 937 s and 1,113 s and 1,292 s of wall time with the
+build.

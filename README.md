@@ -100,9 +100,12 @@ clean-clone CI run of 08759fe, which changes only `make system` and the
 documents, gave the same figures and verdicts in 3,963 s and 20,445 s. The
 CI run of 37f22fc, which took 4,913 s and 29,104 s on a machine of the same
 kind, had no logic or flow rows yet, and every figure that it has equals the
-one above. The same ngspice runs took about a quarter
-less CPU this time, so the difference lies in the machine and not in the
-project (doc/speed.rst, section 11). The specification's aim of
+one above. The same ngspice runs took about a quarter less CPU in the run
+of 4c4e55d, so the difference lies in the machine and not in the project
+(doc/speed.rst, section 11). The clean-clone CI run of 29e2177, which
+changes only `make system`, a message of the logic bench and documents,
+again gave every figure and verdict of the table, in 3,947 s of wall time and
+21,143 s of CPU (doc/speed.rst, section 12). The specification's aim of
 30 minutes for CI is not met, and signoff/pending says so. The flow took 97 s
 beside the long transistor runs, and the logic bench 1 s. The system bench
 takes the search with the plain step control and loosens it only after the
