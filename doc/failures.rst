@@ -428,7 +428,7 @@ settling row (measured at 7/8) and the supply current (measured at 1/2)
 without a value, so signoff sim exited non-zero after the first run, and
 make stopped there on a fresh clone, with the level rows met. The next
 version made one signoff sim call with all three densities side by side, so
-all three runs were made and print every figure (on a fresh clone of d0665ad:
+all three runs were made and printed every figure (on a fresh clone of d0665ad:
 0.119%, 0.010% and 0.145% of full scale, 0.563 mA, 20 us). That call still
 exited non-zero, because ``--at density=1,4,7`` is merged into every row that
 the bench feeds, so the settling row was demanded at 1/8 and 1/2 and the

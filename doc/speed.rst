@@ -655,5 +655,5 @@ The nine system runs took 1,065 s to 1,502 s of ngspice CPU each (tt 1,115,
 and 1,317 s at 1/8, 1/2 and 7/8), in the range of the CI run of 4c4e55d, so
 this machine is one of the faster ones. ``make system`` on a fresh clone of
 4a1f9c8 with the same target, three runs side by side and nothing else on
-the machine, took 977 s, 937 s and 1,113 s and 1,292 s of wall time with the
-build.
+the machine, took 977 s, 937 s and 1,113 s of ngspice CPU, and 1,292 s of
+wall time with the build.
