@@ -28,7 +28,11 @@ if {![file isfile $final]} {
 # Figures
 # ----------------------------------------------------------------------------
 flow_report::check_logs [flow_report::run_logs $dir]
-set figures [flow_report::figures {*}[flow_report::run_files $dir]]
-foreach name {route_violations slack_slow_ns slack_fast_ns} {
+lassign [flow_report::run_files $dir] route finish corners
+set counts [flow_report::route_counts [flow_report::read_text $route] [flow_report::read_text $finish]]
+puts "flow: route violations by kind: [join [lmap {name value} $counts {list $name $value}] {, }]"
+
+set figures [flow_report::figures $route $finish $corners]
+foreach name {route_violations slack_slow_ns slack_slow_hot_ns slack_fast_ns} {
     bench::figure $name [dict get $figures $name]
 }

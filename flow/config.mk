@@ -16,12 +16,14 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # At 1.60 V and 1.95 V the cells sit near their temperature inversion, so no
 # single temperature is slowest or fastest on every arc. The -40 C views are
 # the slower ss and the faster ff on most arcs and on the registers' clock to
-# output, and both supplies lie outside 1.71 V to 1.89 V.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# output, and the 100 C ss view is timed and repaired beside them for the
+# arcs that slow down with heat. Both supplies lie outside 1.71 V to 1.89 V.
+export CORNERS            = slow slow_hot fast
+export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold repair margin at both corners
+# Hold repair margin at every corner
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan

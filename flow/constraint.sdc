@@ -68,7 +68,13 @@ set_output_delay -clock clk -max 490.0 [get_ports cmpclk]
 set_output_delay -clock clk -min   0.0 [get_ports cmpclk]
 
 # TRIM and TRIMH set static currents that the comparator reads 15 clocks
-# later, and CAL and DONE change once a search, so one period is far more
-# than they need.
-set_output_delay -clock clk -max 0.0 [get_ports {trim[*] trimh cal done}]
-set_output_delay -clock clk -min 0.0 [get_ports {trim[*] trimh cal done}]
+# later, and DONE changes once a search, so one period is far more than
+# they need.
+set_output_delay -clock clk -max 0.0 [get_ports {trim[*] trimh done}]
+set_output_delay -clock clk -min 0.0 [get_ports {trim[*] trimh done}]
+
+# CAL falls on the rising edge that ends the verify slot, so its delays
+# count from CLK's rise. SDC has no rising-edge option, and the missing
+# -clock_fall is what selects that edge.
+set_output_delay -clock clk -max 0.0 [get_ports cal]
+set_output_delay -clock clk -min 0.0 [get_ports cal]

@@ -39,7 +39,7 @@ foreach folder {logs objects reports results home} {
 }
 file mkdir [file join $run home]
 
-# The stock flow's metrics and reports give the worse corner alone. This
+# The stock flow's metrics and reports give the worst corner alone. This
 # hook, run in the flow's final session on its extracted parasitics, writes
 # what the constraints leave unchecked and the worst path of each check
 # group at each corner.

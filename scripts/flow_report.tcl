@@ -4,8 +4,18 @@
 package require Tcl 8.6
 
 namespace eval flow_report {
-    variable corners {slow fast}
+    variable corners {slow slow_hot fast}
     variable tolerance 1e-3
+
+    # Counts of route_violations, each in the route's or the final report's
+    # metrics
+    variable route_counts {
+        drc         route   last  detailedroute__route__drc_errors
+        antenna     route   last  detailedroute__antenna__violating__nets
+        slew        finish  once  finish__timing__drv__max_slew
+        capacitance finish  once  finish__timing__drv__max_cap
+        fanout      finish  once  finish__timing__drv__max_fanout
+    }
 }
 
 proc flow_report::read_text {path} {
@@ -18,31 +28,58 @@ proc flow_report::read_text {path} {
     return $text
 }
 
-# One metric of a flow's JSON file, which must appear exactly once
-proc flow_report::metric {text name} {
+# Values of one metric of a flow's JSON file, in the file's order
+proc flow_report::metric_values {text name} {
     set pattern "\"[string map {. \\.} $name]\"\\s*:\\s*(\[^,\}\\s\]+)"
     set values [lmap {whole value} [regexp -all -inline $pattern $text] {set value}]
+    foreach value $values {
+        if {![regexp {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+            error "flow_report: metric $name is '$value', not a number"
+        }
+    }
+    return $values
+}
+
+# One metric of a flow's JSON file, which must appear exactly once
+proc flow_report::metric {text name} {
+    set values [metric_values $text $name]
     if {[llength $values] != 1} {
         error "flow_report: metric $name appears [llength $values] times"
     }
-    set value [lindex $values 0]
-    if {![regexp {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
-        error "flow_report: metric $name is '$value', not a number"
-    }
-    return $value
+    return [lindex $values 0]
 }
 
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
-# The detailed router's count after its last iteration, without the
-# per-iteration counts that carry an __iter suffix
-proc flow_report::route_violations {text} {
-    set count [metric $text detailedroute__route__drc_errors]
-    if {![string is integer -strict $count] || $count < 0} {
-        error "flow_report: the route's violation count '$count' is not a count"
+proc flow_report::count {text name occurrence} {
+    set values [metric_values $text $name]
+    if {($occurrence eq "once" && [llength $values] != 1) || ![llength $values]} {
+        error "flow_report: metric $name appears [llength $values] times"
     }
-    return $count
+    set value [lindex $values end]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "flow_report: metric $name is '$value', not a count"
+    }
+    return $value
+}
+
+# The detailed router's count is the one after its last iteration, without
+# the per-iteration counts that carry an __iter suffix. The route step runs
+# the antenna check once more after its repair, and again the router and
+# the check after each repair that changes the design, so the route's two
+# counts take their last value, that of the routed design.
+proc flow_report::route_counts {route finish} {
+    variable route_counts
+    set counts [dict create]
+    foreach {name source occurrence metric} $route_counts {
+        dict set counts $name [count [set $source] $metric $occurrence]
+    }
+    return $counts
+}
+
+proc flow_report::route_violations {route finish} {
+    return [tcl::mathop::+ {*}[dict values [route_counts $route $finish]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -54,9 +91,9 @@ proc flow_report::route_violations {text} {
 proc flow_report::corner_slacks {text} {
     variable corners
     set slacks [dict create]
+    set groups [dict create]
     set corner ""
     set group ""
-    set number {-?[0-9]+(?:\.[0-9]+)?}
     foreach line [split $text \n] {
         set line [string trimright $line]
         if {[regexp {^Warning: } $line]} {
@@ -73,6 +110,7 @@ proc flow_report::corner_slacks {text} {
             }
             set corner $name
             dict set slacks $corner {}
+            dict set groups $corner {setup {} hold {}}
         } elseif {[regexp {^(max_delay/setup|min_delay/hold) group (.+)$} $line -> check name]} {
             if {$corner eq ""} {
                 error "flow_report: group '$name' stands before any corner"
@@ -81,17 +119,17 @@ proc flow_report::corner_slacks {text} {
                 error "flow_report: group '$group' at $corner has no endpoint"
             }
             set kind [expr {$check eq "max_delay/setup" ? "setup" : "hold"}]
+            set known [dict get $groups $corner $kind]
+            if {$name in $known} {
+                error "flow_report: $kind group '$name' at $corner is reported twice"
+            }
+            dict set groups $corner $kind [linsert $known end $name]
             set group $name
         } elseif {[regexp {\((MET|VIOLATED)\)} $line]} {
-            if {![regexp "^\\S.*\\s($number) \\((MET|VIOLATED)\\)$" $line -> slack state]} {
-                error "flow_report: cannot read the endpoint line '$line'"
-            }
             if {$group eq ""} {
                 error "flow_report: endpoint line '$line' stands outside a group"
             }
-            if {($state eq "MET") != ($slack >= 0)} {
-                error "flow_report: slack $slack is marked $state"
-            }
+            set slack [endpoint_slack $line $kind]
             if {![dict exists $slacks $corner $kind] || $slack < [dict get $slacks $corner $kind]} {
                 dict set slacks $corner $kind $slack
             }
@@ -108,11 +146,58 @@ proc flow_report::corner_slacks {text} {
             }
         }
     }
+    check_groups $groups
     return $slacks
 }
 
-# The stock report's worst setup and hold slack span both corners, so each
-# must equal the worse corner's figure of the same session.
+# Slack of one endpoint line, which must hold the required time, the arrival
+# and the slack. Setup slack is required less arrival, hold slack arrival
+# less required, and each of the three is rounded to the printed digits.
+proc flow_report::endpoint_slack {line kind} {
+    set number {(-?[0-9]+(?:\.([0-9]+))?)}
+    set pattern "^\\S+ \\(\[^()\]+\\)\\s+$number\\s+$number\\s+$number \\((MET|VIOLATED)\\)$"
+    if {![regexp $pattern $line -> required digits(required) arrival digits(arrival) slack digits(slack) state]} {
+        error "flow_report: endpoint line '$line' does not hold a required time, an arrival and a slack"
+    }
+    set rounding 1e-9
+    foreach name {required arrival slack} {
+        set rounding [expr {$rounding + 0.5 * 10.0 ** -[string length $digits($name)]}]
+    }
+    set expected [expr {$kind eq "setup" ? $required - $arrival : $arrival - $required}]
+    if {abs($slack - $expected) > $rounding} {
+        error "flow_report: $kind slack $slack of '$line' is not the difference $expected of its times"
+    }
+    if {($state eq "MET") != ($slack >= 0)} {
+        error "flow_report: slack $slack is marked $state"
+    }
+    return $slack
+}
+
+# Every corner must report the same setup groups and the same hold groups,
+# or a group lost at one corner would pass on the others' figures.
+proc flow_report::check_groups {groups} {
+    variable corners
+    set first [lindex $corners 0]
+    foreach name [lrange $corners 1 end] {
+        foreach kind {setup hold} {
+            set reference [dict get $groups $first $kind]
+            set other [dict get $groups $name $kind]
+            foreach group $reference {
+                if {$group ni $other} {
+                    error "flow_report: $kind group '$group' at $first is missing at $name"
+                }
+            }
+            foreach group $other {
+                if {$group ni $reference} {
+                    error "flow_report: $kind group '$group' at $name is missing at $first"
+                }
+            }
+        }
+    }
+}
+
+# The stock report's worst setup and hold slack span every corner, so each
+# must equal the worst corner's figure of the same session.
 proc flow_report::check_worst {slacks finish} {
     variable tolerance
     foreach kind {setup hold} {
@@ -144,8 +229,9 @@ proc flow_report::check_logs {paths} {
 # ----------------------------------------------------------------------------
 proc flow_report::figures {route finish corners} {
     set slacks [corner_slacks [read_text $corners]]
-    check_worst $slacks [read_text $finish]
-    set figures [dict create route_violations [route_violations [read_text $route]]]
+    set finish [read_text $finish]
+    check_worst $slacks $finish
+    set figures [dict create route_violations [route_violations [read_text $route] $finish]]
     dict for {name pair} $slacks {
         dict set figures slack_${name}_ns [expr {min([dict get $pair setup], [dict get $pair hold])}]
     }
