@@ -167,14 +167,14 @@ runner::case corners_hold_not_difference_fails {
     runner::fails {flow_report::corner_slacks $text} "hold slack 0.9497"
 }
 
-# Setup taken the hold way round, required less arrival, and so negative
+# A hold slack taken the setup way round, required less arrival
 runner::case corners_hold_sign_fails {
     set text [string map {{0.2400    0.5412    0.3012 (MET)} {0.5412    0.2400    0.3012 (MET)}} \
         [case_text flow_corners.rpt]]
     runner::fails {flow_report::corner_slacks $text} "not the difference"
 }
 
-# One unit of the fourth place on each of the three numbers is rounding
+# One unit in the last printed place is within the rounding of three numbers
 runner::case corners_rounded_difference_passes {
     set text [string map {{1.9000    3.1000 (MET)} {1.9000    3.1001 (MET)}} [case_text flow_corners.rpt]]
     set slacks [flow_report::corner_slacks $text]
