@@ -157,6 +157,107 @@ asynchronous reset on every one. It has the ports below.
 4. Characteristics
 ------------------
 
+The figures of this section hold under the operating conditions in the table
+below. The supply currents and the output during power-up are read off the
+records of the clean-clone CI run of commit 29e2177, which gave every figure
+of the characteristics table as the run of 4c4e55d did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Condition
+     - Value
+     - Basis
+   * - Output load
+     - 5 pF and 100 kOhm from each of OUTP and OUTN to VSS
+     - Every whole-circuit testbench and tia_loop. The phase margins and the
+       settling time hold at this load.
+   * - VREF level
+     - 0.5 V
+     - Every testbench that holds the bias block. Full scale is 1.6 x VREF.
+   * - VREF source resistance
+     - 1 kOhm
+     - The same testbenches. VREF drives only the gate of the V-I amplifier's
+       input device and draws no DC current. The thermal noise of the
+       source resistance counts toward the VREF noise below.
+   * - VREF accuracy
+     - within 1.9% of 0.5 V
+     - A VREF error is a gain error of the same share, which moves the levels
+       at 1/8 and 7/8 (0.6 V either way) by 0.375 times that share of full
+       scale. The worst level error, 0.264% at 7/8 and slow_cold, leaves
+       0.736% of full scale to the 1% limit, or 1.96% of VREF. The figures
+       of the characteristics table hold at 0.5 V exactly.
+   * - VREF noise, 10 Hz to 50 kHz
+     - at most 85 uV rms, or 88 uV rms if white
+     - The circuit's own 55.7 uV rms at fast_hot, the worst corner, leaves
+       139.3 uV rms of the specification's 150 uV (the root of the difference
+       of their squares). The gain from VREF to OUTP - OUTN at full-scale
+       taps is 1.624 up to 4 kHz and falls to 1.503 at 50 kHz with the TIA
+       pole, an rms gain of 1.582 over the band for white noise.
+   * - CLK, BS and RST_N
+     - 0 V and VDD, linear edges of 1 ns, 1 kOhm source resistance
+     - Every whole-circuit testbench. The logic switches at VDD/2 and its
+       timing constraints take a 1 ns input transition. The logic's outputs
+       reach TAP1, TAP2, TRIM, TRIMH, CAL and CMPCLK in the same way.
+   * - BS timing
+     - changes 0 ns to 20 ns after the falling edge of CLK
+     - The logic samples BS on the rising edge, and its constraints allow
+       20 ns after the falling edge. The testbenches change BS 1 ns after it.
+   * - CMP timing
+     - valid 50 ns after the rising edge of CLK that raises CMPCLK, 10 fF load
+     - The comparator testbench reads each decision 40 ns after CMPCLK rises.
+       The logic's constraints take CMP at 50 ns, and the logic samples it
+       on the next rising edge, 500 ns after CMPCLK rises.
+   * - Release of RST_N
+     - at least 20 us after the supply ramp starts (30 us in the testbenches)
+     - The start-up row allows 20 us from the start of a 10 us ramp, and bias
+       and outputs settle within 10.7 us to 12.4 us. Only a linear 10 us ramp
+       has been simulated.
+   * - Output during power-up
+     - OUTP - OUTN down to -0.92 V near the end of the ramp, then within
+       3.5 mV of zero until RST_N rises
+     - The startup and system records give a lowest difference of -0.86 V,
+       -0.92 V and -0.69 V at tt, slow_cold and fast_hot between 9.5 us and
+       11.2 us, back within 16 mV of zero by 11.1 us, 12.0 us and 10.3 us.
+       Each output stays between VSS and 1.76 V (OUTN) or 1.09 V (OUTP).
+   * - Supply current in reset
+     - 0.546, 0.483 and 0.787 mA at tt, slow_cold and fast_hot
+     - Mean of the system record at 1/2 from 20 us to 30 us. It counts the
+       analog top level only, since the logic is an event model in the
+       testbenches. At fast_hot CMP rests at 0.70 V until the comparator's
+       first decision, which lowers the supply by 0.156 mA.
+   * - Supply current during the search
+     - 0.544, 0.482 and 0.676 mA at tt, slow_cold and fast_hot
+     - Mean of the same records from the release of RST_N to two clocks
+       before DONE, with CLK held low. At fast_hot it is 0.788 mA before the
+       first decision and 0.632 mA after it.
+   * - Area
+     - about 0.33 mm2
+     - An estimate from the netlists, the drawn arrays and the flow, given
+       below.
+
+The VREF gain comes from one .ac run, outside CI, of the noise bench's
+full-scale deck as the CI run of 29e2177 wrote it at fast_hot, from the same
+nodesets. Its operating point gave OUTP - OUTN = 0.7992 V, as in the CI run,
+and its small-signal gain is 1.6% above the ratio 0.7992 V / 0.5 V. Since
+the gain nowhere in band exceeds 1.624, a VREF noise of 139.3 / 1.624 =
+85.8 uV rms keeps the noise row at any spectrum, and white noise may reach
+139.3 / 1.582 = 88.0 uV rms. Finding T4 of the review of the third build
+gives 169 uV at fast_hot for 100 uV rms of VREF noise, with a flat gain of 1.6
+on the same 55.7 uV. With the gain of the .ac run, 100 uV rms gives 168 uV if
+it is white and 172 uV if it lies below 4 kHz, both over the 150 uV limit.
+
+The area estimate counts the plate area of every MIM capacitor (0.284 mm2,
+of which C_F takes 0.254 mm2, the Miller capacitors 0.020 mm2, the vcm
+decoupling 0.005 mm2 and the steer cells' drain capacitors 0.005 mm2), the
+two drawn generator arrays (0.018 mm2), the logic's die in the flow of the
+same CI run (0.007 mm2), and the gate and diffusion areas of every other
+transistor together with the resistor bodies (0.017 mm2), 0.326 mm2 in all.
+It counts no wiring, spacing, wells or guard rings outside the drawn arrays.
+The drawn array takes 4.3 times the summed area of its own devices, so the
+blocks not yet drawn will need more than their device area.
+
 The table below gives the figures of the named benches in one whole
 ``signoff run`` of each configuration, the clean-clone CI run of commit
 4c4e55d. The figures down to the phase gap are from transistors, with the
@@ -381,8 +482,9 @@ extracted or from the model.
 
    The system run at 7/8 at tt, transistors with the arrays extracted: supply
    ramp, search, 1/8 and the step to 7/8, and the step against the 1% band of
-   its own 128-clock mean. The clock means enter the band 20.0 us after the
-   step.
+   its own 128-clock mean. The grey band in the left panel marks the 40 us
+   after the step that the settling row allows. The clock means enter the
+   1% band 20.0 us after the step.
 
 .. figure:: calibration_draws.png
 
@@ -405,8 +507,10 @@ extracted or from the model.
 
    Tilt-angle noise density through the 700 Hz, Q = 100 mirror from the
    model's full-scale output density, with the rms from 10 Hz up at tt. The
-   figures are 2.66, 2.61 and 2.76 mdeg rms, and the mirror's resonance
-   carries all but 0.58 mdeg of them.
+   figures are 2.66, 2.61 and 2.76 mdeg rms. At tt the rms from 10 Hz to
+   650 Hz is 0.58 mdeg, so the band above 650 Hz, which holds the
+   resonance, carries 2.60 mdeg (the root of 2.66 squared less 0.58
+   squared), 95% of the noise power.
 
 .. figure:: calib_hold.png
 
@@ -419,7 +523,13 @@ extracted or from the model.
 ---------
 
 The table below lists the leaves with their main devices and their VDD
-current at tt.
+current at tt. The currents are read off the CI run of 29e2177. The TIA's is
+the operating point of tia_loop at zero input, and each array's is the sum
+of its 32 P generator currents in the model bench's block run. The system
+record at 1/2 gives 0.546 mA in reset and 0.563 mA in operation, so steer
+with phase_gen is the difference, and bias with trim_dac, vcm and the
+comparator at rest is what remains of the reset current. No run separates
+these four.
 
 .. list-table::
    :header-rows: 1
@@ -427,38 +537,47 @@ current at tt.
    * - Leaf
      - Function
      - Main devices
+     - VDD current at tt (uA)
    * - bias
      - V-I converter and cascoded mirrors
      - pfet_01v8_lvt amplifier that drives the P master gate directly, P master
        of 5 x 25 fingers of W=4.31 L=4 in the generator unit's model bin
        (134 unit areas), R_REF of 8 units of R_F (50 kOhm, I_REF 10 uA), N
        master of 23 separate W=4 L=19.9 devices in the N unit's model bin
+     - 97, with trim_dac, vcm and the comparator
    * - trim_dac
      - 5-bit binary N-side trim and half-step unit
      - series stacks of the P generator unit, steered between the N master and
        a dump, 0.5% a step
+     - in bias
    * - vcm
      - VDD/2 reference
      - res_high_po divider of 10 kOhm Thevenin resistance, 10 pF MIM
+     - in bias
    * - gen_array
      - 32 cascoded P/N generator pairs of 2 uA
      - pfet_01v8 W=4 L=4 and nfet_01v8 W=4 L=8 generators, L=1 cascodes,
        each one W=4 finger, drawn (section 6)
+     - 63.9 each
    * - steer
      - three P and three N switches, tap latch with gated feedback, decode
        with CAL override
      - pfet_01v8_lvt and nfet_01v8_lvt switches, 77 fF MIM on each drain
+     - 17.6 with phase_gen, switching at 2 MHz
    * - phase_gen
      - non-overlapping phases and buffered CAL lines for 64 cells
      - RC delay of res_high_po and MIM for a gap that spreads less than gate
        delays over the corners
+     - in steer
    * - tia
      - two-stage fully differential TIA with CMFB
      - nfet_01v8_lvt input pair, folded cascode, class-A output stage, R_F
        6.25 kOhm, C_F 255 pF and 20 pF Miller capacitor a side
+     - 320.6, of which about 18 flow into the loads
    * - comparator
      - StrongARM latch with SR output latch
      - nfet_01v8 input pair W=16 L=2
+     - in bias
 
 6. Layout
 ---------
@@ -505,7 +624,12 @@ array, coupling included.
 Every whole-circuit bench simulates this extraction in place of the
 schematic array.
 
-.. image:: gen_array_layout.png
+.. figure:: gen_array_layout.png
+
+   One generator array as drawn, showing the n-well, diffusion, poly, local
+   interconnect, metal 1 to 3 and via layers. The plot is to scale and spans
+   the whole cell, 134.8 um wide and 66.0 um high. The P units lie in the
+   dotted n-well rows, and the outer ring holds the dummies.
 
 6.2 Logic
 ~~~~~~~~~

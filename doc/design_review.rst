@@ -46,10 +46,18 @@ Runs named *system*, *noise*, *calib*, *calib_reset*, *tia_loop*, *bias_loop*,
    * - R3
      - The whole-circuit transient of 650 clocks would not fit the CI time.
      - high
-     - One run a density, BS held during the search, TMAX of 20 ns on every
-       .tran. No fault is aimed at a system row.
-     - *system* prints cpu_s for each run, and ``make slice`` (outside CI)
-       times the search and 20 switching clocks at tt and slow_cold.
+     - One run a density at each corner, seven runs side by side. The analog
+       clock and BS are held during the search, except that the run at 7/8
+       starts its 1/8 stream 40 clocks before DONE, while the phases are
+       still parked. The system bench runs with a TMAX of 500 ns and device
+       bypass, and loosens xtrtol to 14 only after a stop that follows the
+       last decision. No fault is aimed at a system row.
+     - *system* prints cpu_s for each run, 1,065 s to 1,502 s of ngspice
+       CPU in the clean-clone CI run of 29e2177, which took 3,947 s of wall
+       time in all, so the specification's aim of 30 minutes is still not
+       met and stands in the pending list. ``make slice`` (outside CI) times
+       the search and 20 switching clocks at each corner, with the bench's
+       own step control beside the plain one.
    * - R4
      - The P and N stacks had 5 mV of headroom, so drains left saturation in
        the gaps.
@@ -136,9 +144,10 @@ cases. Each was run on the shortest bench that shows it.
      - After RST_N rises the logic holds TRIM at 16 for one extra 16-clock
        slot before the first trial, so DONE rises 112 clocks after release.
      - *logic* (slot positions, resets at both full scales ending on the
-       code of a clean start) and *calib_reset*, which
-       resets from negative full scale at slow_cold (post_pct, at most 3%,
-       0.253% in the last run).
+       code of a clean start) and *calib_reset* at slow_cold, which runs the
+       search, holds the output at negative full scale with the analog clock
+       running for 16 us, pulses RST_N low for 100 ns and searches again:
+       post_pct 0.384% in the clean-clone CI run of 29e2177 (at most 3%).
    * - C3
      - At full scale one class-A output device is nearly starved, so its
        second pole falls and a margin measured at zero signal is not the
@@ -549,7 +558,11 @@ the flow reports and the agreement at one code) are still open.
      - Corrected: CMPCLK in the 16th clock (datasheet section 3.2, the logic
        bench's message and L1), 112 registers of which 81 remain after the
        flow, the README's block diagram, tool list, repository table and
-       comparison. Still open: the blocks table's current column, R3 and C2,
-       and the captions of the layout, step and tilt plots.
+       comparison, the blocks table's current column (from the records of
+       the CI run of 29e2177), rows R3 and C2, and the captions of the
+       layout, step and tilt plots.
      - Read against rtl/esstilt_logic.sv and the logic bench's check of
-       each CMPCLK pulse (rising edges 31 + 16k to 32 + 16k).
+       each CMPCLK pulse (rising edges 31 + 16k to 32 + 16k). The captions
+       were read against scripts/plots.tcl, layout/plot.py and the built
+       layout, and the tilt figures against the model's densities in the CI
+       run of 29e2177.
