@@ -205,18 +205,20 @@ of the characteristics table as the run of 4c4e55d did.
      - The logic samples BS on the rising edge, and its constraints allow
        20 ns after the falling edge. The testbenches change BS 1 ns after it.
    * - CMP timing
-     - valid 50 ns after the rising edge of CLK that raises CMPCLK, 10 fF load
-     - The comparator testbench reads each decision 40 ns after CMPCLK rises.
-       The logic's constraints take CMP at 50 ns, and the logic samples it
-       on the next rising edge, 500 ns after CMPCLK rises.
+     - valid before the next rising edge of CLK, 500 ns after CMPCLK rises,
+       10 fF load
+     - The logic samples CMP on that edge. The comparator testbench reads each
+       decision 60 ns after CMPCLK rises, at the end of a 40 ns pulse. The
+       logic's constraints time CMP at 50 ns after the edge, a bound that
+       the comparator testbench does not check.
    * - Release of RST_N
      - at least 20 us after the supply ramp starts (30 us in the testbenches)
      - The start-up row allows 20 us from the start of a 10 us ramp, and bias
        and outputs settle within 10.7 us to 12.4 us. Only a linear 10 us ramp
        has been simulated.
    * - Output during power-up
-     - OUTP - OUTN down to -0.92 V near the end of the ramp, then within
-       3.5 mV of zero until RST_N rises
+     - OUTP - OUTN down to -0.92 V near the end of the ramp, and within
+       3.5 mV of zero from 14 us until RST_N rises
      - The startup and system records give a lowest difference of -0.86 V,
        -0.92 V and -0.69 V at tt, slow_cold and fast_hot between 9.5 us and
        11.2 us, back within 16 mV of zero by 11.1 us, 12.0 us and 10.3 us.
@@ -226,7 +228,7 @@ of the characteristics table as the run of 4c4e55d did.
      - Mean of the system record at 1/2 from 20 us to 30 us. It counts the
        analog top level only, since the logic is an event model in the
        testbenches. At fast_hot CMP rests at 0.70 V until the comparator's
-       first decision, which lowers the supply by 0.156 mA.
+       first decision, which lowers the supply by 0.155 mA.
    * - Supply current during the search
      - 0.544, 0.482 and 0.676 mA at tt, slow_cold and fast_hot
      - Mean of the same records from the release of RST_N to two clocks

@@ -146,8 +146,9 @@ cases. Each was run on the shortest bench that shows it.
      - *logic* (slot positions, resets at both full scales ending on the
        code of a clean start) and *calib_reset* at slow_cold, which runs the
        search, holds the output at negative full scale with the analog clock
-       running for 16 us, pulses RST_N low for 100 ns and searches again:
-       post_pct 0.384% in the clean-clone CI run of 29e2177 (at most 3%).
+       running for 16 us, pulses RST_N low for 100 ns and searches again.
+       post_pct was 0.384% in the clean-clone CI run of 29e2177 (at most
+       3%).
    * - C3
      - At full scale one class-A output device is nearly starved, so its
        second pole falls and a margin measured at zero signal is not the
