@@ -629,9 +629,9 @@ schematic array.
 .. figure:: gen_array_layout.png
 
    One generator array as drawn, showing the n-well, diffusion, poly, local
-   interconnect, metal 1 to 3 and via layers. The plot is to scale and spans
-   the whole cell, 134.8 um wide and 66.0 um high. The P units lie in the
-   dotted n-well rows, and the outer ring holds the dummies.
+   interconnect, metal 1 to 3, via 1 and via 2 layers. The plot is to scale
+   and spans the whole cell, 134.8 um wide and 66.0 um high. The P units lie
+   in the dotted n-well rows, and the outer ring holds the dummies.
 
 6.2 Logic
 ~~~~~~~~~
