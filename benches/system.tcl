@@ -143,6 +143,7 @@ append deck "quit\n.endc\n.end\n"
 
 set log [bench::run_ngspice $dir system $deck [expr {$late_xtrtol ne ""}]]
 set cpu [bench::cpu_seconds $log]
+set transient_end [bench::process_cpu]
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -235,12 +236,16 @@ bench::figure gap_step_ns [expr {$longest * 1e9}]
 # Model on the same stream
 # ----------------------------------------------------------------------------
 # Parameters from block runs at this corner. The transistors are silent in
-# transient, so the model runs without its noise sources here.
+# transient, so the model runs without its noise sources. Its pairs switch at
+# the clock edges, since on the records of the CI run of 29e2177 the
+# activation delays moved the model's level by at most 1.5 uV and left every
+# trim code in place, so the block runs leave out the noise analyses and the
+# activation run.
 set model_dir [file join $dir model]
 file mkdir $model_dir
-set parameters [blocks::nominal $model_dir]
+set parameters [blocks::nominal $model_dir 0 0]
 set params [file join $model_dir params.txt]
-blocks::write_params $params $parameters 0
+blocks::write_params $params $parameters {spreads noise delays}
 set stream [file join $model_dir stream.txt]
 bench::write_stream $stream [bench::stream_bits $levels $first_rise $period $stop_time]
 set vvp [bench::compile_model $model_dir model_record]
@@ -254,3 +259,10 @@ bench::figure model_level_v $model_mean
 bench::figure model_trim_code [lindex [dict get $model_record code] end]
 bench::figure model_agree_pct [expr {abs($model_mean - $mean) / 1.6 * 100.0}]
 bench::figure model_cpu_s $model_cpu
+
+# ----------------------------------------------------------------------------
+# Cost of the part after the transient
+# ----------------------------------------------------------------------------
+set total [bench::process_cpu]
+bench::figure after_cpu_s [expr {$total - $transient_end}]
+bench::figure after_share_pct [expr {100.0 * ($total - $transient_end) / $total}]

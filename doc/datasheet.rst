@@ -152,7 +152,8 @@ asynchronous reset on every one. It has the ports below.
      - trim code, 16 in reset, and the half-step unit, low in reset
    * - cal, cmpclk, done
      - output
-     - high, low and low in reset
+     - high, low and low in reset. CAL falls on the rising edge that ends
+       the verify slot, and its output delay of 0 ns counts from that edge.
 
 4. Characteristics
 ------------------
@@ -208,9 +209,9 @@ of the characteristics table as the run of 4c4e55d did.
      - valid before the next rising edge of CLK, 500 ns after CMPCLK rises,
        10 fF load
      - The logic samples CMP on that edge. The comparator testbench reads each
-       decision 60 ns after CMPCLK rises, at the end of a 40 ns pulse. The
-       logic's constraints time CMP at 50 ns after the edge, a bound that
-       the comparator testbench does not check.
+       decision 60 ns after CMPCLK rises, after a 40 ns pulse. The logic's
+       constraints time CMP at 70 ns after the edge, those 60 ns and 10 ns
+       for CMPCLK's own path out.
    * - Release of RST_N
      - at least 20 us after the supply ramp starts (30 us in the testbenches)
      - The start-up row allows 20 us from the start of a 10 us ramp, and bias
@@ -228,7 +229,7 @@ of the characteristics table as the run of 4c4e55d did.
      - Mean of the system record at 1/2 from 20 us to 30 us. It counts the
        analog top level only, since the logic is an event model in the
        testbenches. At fast_hot CMP rests at 0.70 V until the comparator's
-       first decision, which lowers the supply by 0.155 mA.
+       first decision, which draws 0.155 mA more than a CMP at VDD.
    * - Supply current during the search
      - 0.544, 0.482 and 0.676 mA at tt, slow_cold and fast_hot
      - Mean of the same records from the release of RST_N to two clocks
@@ -450,9 +451,9 @@ steer cells on the phase lines.
      -  
      -  
      - flow, no corner
-   * - Worst setup or hold slack of the logic, slow and fast Liberty, 5% derate (ns)
+   * - Worst setup or hold slack of the logic, slow, slow_hot and fast Liberty, 5% derate (ns)
      - at least 0
-     - 0.761, 0.225
+     - 0.761, 0.727, 0.225
      -  
      -  
      - flow, no corner
@@ -638,10 +639,15 @@ schematic array.
 
 The logic is taken through the stock OpenROAD flow on the kit's sky130hd
 cells by flow/flow.tcl (``make flow``), with one thread and a fixed seed. It
-is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-Liberty of the kit with a 2 MHz clock and a 5% derate on cell and net delays
-both ways. Both supplies lie outside 1.71 V to 1.89 V, so they bound the
-IP's range. The interface delays of flow/constraint.sdc follow the benches'
+is timed and repaired at the slow (ss, -40 C, 1.60 V), slow_hot (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit with a 2 MHz clock
+and a 5% derate on cell and net delays both ways. At 1.60 V the ss cells lie
+near their temperature inversion, so both ss temperatures are timed. The
+supplies lie outside 1.71 V to 1.89 V, so they bound the IP's range. The
+detailed-route violations count the router's errors, the antenna violations
+after repair, and the final report's slew, capacitance and fanout
+violations. Neither the Liberty nor the constraints set a fanout limit, so
+the fanout count cannot be other than zero. The interface delays of flow/constraint.sdc follow the benches'
 edges and the steer latches of section 3.1. Synthesis merges TAP2[k] with FIR
 bit k + 1, which holds the same value, so 81 of the 112 registers remain. The
 table below gives the figures of the flow's own reports in the flow bench's
@@ -660,9 +666,11 @@ run in the CI of 4c4e55d.
      - 0
    * - worst slack, slow corner, setup and hold (ns)
      - 0.761 (hold, TAP2 register)
+   * - worst slack, slow_hot corner, setup and hold (ns)
+     - 0.727 (hold, TAP2 register)
    * - worst slack, fast corner, setup and hold (ns)
      - 0.225 (hold)
-   * - worst setup slack over both corners (ns)
+   * - worst setup slack over the three corners (ns)
      - 7.02 (CMPCLK output)
    * - flow time with one thread (s)
      - 97 wall, 84 CPU in the steps' logs
@@ -726,6 +734,17 @@ section 3.1, equation 1: 700 Hz, Q of 100, 13 degrees for 0.8 V), integrated
 from 10 Hz to 50 kHz at full scale, since a record long enough for the mirror
 to ring up would take seconds of 2 MHz clocks.
 
+The system bench and the model_search bench make only what a record without
+noise needs: the unit currents and trim weights, the transimpedance, pole and
+offset, and the comparator threshold, with no noise analysis and no
+activation run. Without delays the model's pairs switch at the clock edge.
+On the records of the CI run of 29e2177 this moved the model's level by at
+most 1.5 uV (slow_cold, 7/8) at the nine corners and densities and left every
+trim code where it was, since a delay shifts both ends of a pair's half alike.
+The model_search bench runs the model's search on the nominal die of its
+corner's block runs, with the noise off, and its row holds the imbalance after
+the search to the 3% of the imbalance rows.
+
 The model holds no static nonlinearity of the TIA and no modulation of its
 virtual ground, which the Frigerio paper names (section 4) as the cause of a
 second harmonic near -72 dBc in its circuit simulations. DRZ with unit taps
@@ -780,7 +799,7 @@ below lists them with the row that must catch them.
      - tia_phase_margin (tia_loop)
    * - trim_switches_inverted
      - the trim switches' gates taken from the buffered bit
-     - model_calibration (model)
+     - model_search_nominal (model_search)
    * - search_bit_on_wrong_level
      - the search clears its trial bit when CMP is high
      - logic_bench (logic)

@@ -524,11 +524,10 @@ run of commit 4c4e55d.
 ----------------------------
 
 The third build was read as a design review would read it, with a
-clean-clone CI run of commit 4a1f9c8. The two findings below are taken into
-the design. The other eight (T1, T2 and T4 to T9: the calibration's own
-offsets, a running clock during the search, the operating conditions, the
-model's second harmonic and noise slope, the CI time on a slower machine,
-the flow reports and the agreement at one code) are still open.
+clean-clone CI run of commit 4a1f9c8. The five findings below are taken into
+the design. The other five (T1, T2, T5, T6 and T9: the calibration's own
+offsets, a running clock during the search, the model's second harmonic and
+noise slope, and the agreement at one code) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -549,6 +548,45 @@ the flow reports and the agreement at one code) are still open.
        (doc/failures.rst, entry 34).
      - ``make system`` on a fresh clone of 4a1f9c8 with the new target:
        three runs, every row met, status 0.
+   * - T4
+     - The datasheet gave no conditions for its figures: no output load,
+       VREF noise or accuracy, BS or CMP timing, supply-to-reset delay or
+       total area.
+     - high
+     - A table of operating conditions in datasheet section 4, with the VREF
+       noise that the noise row allows at fast_hot (85 uV rms at any
+       spectrum, 88 uV rms if white), the supply current in reset and during
+       the search, and an area estimate of 0.33 mm2 with the MIM capacitors.
+       The logic's constraints now time CMP at 70 ns, the comparator bench's
+       60 ns and 10 ns for CMPCLK's path.
+     - The records of the CI run of 29e2177, and one .ac run of the noise
+       bench's full-scale deck at fast_hot, outside CI, for the gain from
+       VREF (datasheet section 4).
+   * - T7
+     - CI did not fit its limit on a slower machine: the model fault reran
+       the whole model bench at three corners, and each system run made the
+       model's full block runs after its transient.
+     - high
+     - The model fault is aimed at the model_search bench, which runs the
+       model's search on the nominal die of block runs without noise or
+       activation, under its own row. The system bench's agreement record
+       takes no noise and no activation delays, so its block runs leave out
+       the noise analyses and the activation run (doc/failures.rst, entry
+       35), and the first operating point of the array run gives code 16's
+       sums.
+     - SPEED_T7
+   * - T8
+     - The flow reports were read less strictly than the rows claimed.
+     - medium
+     - route_violations sums the router's, antenna, slew, capacitance and
+       fanout counts, each required. Every endpoint line must hold its three
+       numbers with the slack their difference, and every corner the same
+       path groups. ss_100C_1v60 is timed as the slow_hot corner under its
+       own row, and CAL's output delay stands on its own lines against the
+       rising edge.
+     - 36 cases of tests/flow_test.tcl, among them a missing count, a lost
+       column, a wrong difference and a missing group, and the flow bench in
+       CI (FLOW_T8).
    * - T10
      - Documentation slips: CMPCLK placed in the 15th clock of a slot, 113
        registers, a table without its sentence, DONE missing from the block

@@ -436,3 +436,24 @@ supply row at 1/8 and 7/8, where neither is measured. The target now gives
 no ``--at``, so each row keeps its own densities and signoff sim makes the
 same three runs. On a fresh clone of 4a1f9c8 with that target it ended with
 status 0 and the same figures.
+
+35. A cheaper activation run read wrong currents
+------------------------------------------------
+
+The system bench's block runs took 430 s to 580 s of wall time after each
+transient, mostly in the activation run, which the model's noise-free record
+of the DC level barely uses. Cheaper versions of that run were tried on the
+deck of the tt runs of the CI of 29e2177, outside CI. Device bypass, with
+either solver, left every pair's final current at 6.07 uA in place of 3.99 uA
+in the first delivering half, because bypass skips the slow drift of the
+generator drains. Halves of 50 ns in place of 100 ns left 14 uA to 17 uA,
+since the drains had not settled. An operating point with CAL already low
+converged, without an error, to a state with the V-I loop's feedback node at
+1.77 V in place of VREF. Each of these passed the delay check of the run's
+own delays in a first comparison, and only the check of the final currents
+against 4 uA showed them. No version both kept the final currents and took
+less than 80 s of CPU, of which about 30 s is the operating point's gmin
+stepping. The record now takes no activation delays at all: the model's
+pairs then switch at the clock edge, which moved its level by at most 1.5 uV
+on the nine records of that CI run and left every trim code in place. The
+model bench keeps the full activation run.

@@ -31,10 +31,11 @@ set_input_delay -clock clk -clock_fall -max 20.0 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min  0.0 [get_ports bs]
 
 # CMP leaves the comparator's SR latch after CMPCLK rises. The comparator
-# bench reads each decision, down to 20 uV, 40 ns after CMPCLK rises, and
-# 10 ns more allow for CMPCLK's own path out (held below). The minimum of 0
-# drops that path and the comparator's delay, which only make CMP later.
-set_input_delay -clock clk -max 50.0 [get_ports cmp]
+# bench reads each decision, down to 20 uV, 60 ns after CMPCLK rises and
+# after it has fallen again, and 10 ns more allow for CMPCLK's own path out
+# (held below). The minimum of 0 drops that path and the comparator's delay,
+# which only make CMP later.
+set_input_delay -clock clk -max 70.0 [get_ports cmp]
 set_input_delay -clock clk -min  0.0 [get_ports cmp]
 
 # RST_N is released without relation to CLK, so it gets a bound in place of

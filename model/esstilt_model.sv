@@ -168,31 +168,72 @@ module esstilt_model #(
         return value_of[i];
     endfunction
 
-    // The mismatch spreads come as a whole set or not at all. A file without
-    // them serves the nominal die alone, and draw_die refuses it.
+    // The delays, the mismatch spreads and the noise densities each come as a
+    // whole set or not at all. A file without spreads serves the nominal die
+    // alone, and draw_die refuses it. A file without densities serves records
+    // run with +nonoise alone.
     bit spreads_known = 1'b0;
+    bit noise_known   = 1'b0;
+
+    // Names of the group being read, for group_known
+    string group [$];
+
+    function bit group_known(input string path, input string what);
+        int present;
+        present = 0;
+        foreach (group[i]) if (count_of[index_of(group[i])] != 0) present++;
+        if (present != 0 && present != group.size())
+            $fatal(1, "model: %s holds %0d of the %0d %s", path, present, group.size(), what);
+        return present != 0;
+    endfunction
 
     task take_spreads(input string path);
-        string names [$];
-        int    present;
-        for (int i = 0; i < 5; i++) names.push_back($sformatf("sigma_w%0d", i));
-        names.push_back("sigma_wh");
-        names.push_back("sigma_ip");
-        names.push_back("sigma_in");
-        names.push_back("sigma_ratio");
-        names.push_back("sigma_cmp");
-        names.push_back("sigma_tia");
-        present = 0;
-        foreach (names[i]) if (count_of[index_of(names[i])] != 0) present++;
-        if (present != 0 && present != names.size())
-            $fatal(1, "model: %s holds %0d of the %0d mismatch spreads", path, present, names.size());
-        spreads_known = present != 0;
-        for (int i = 0; i < 6; i++) sigma_weight[i] = spreads_known ? take(names[i]) : 0.0;
+        group.delete();
+        for (int i = 0; i < 5; i++) group.push_back($sformatf("sigma_w%0d", i));
+        group.push_back("sigma_wh");
+        group.push_back("sigma_ip");
+        group.push_back("sigma_in");
+        group.push_back("sigma_ratio");
+        group.push_back("sigma_cmp");
+        group.push_back("sigma_tia");
+        spreads_known = group_known(path, "mismatch spreads");
+        for (int i = 0; i < 6; i++) sigma_weight[i] = spreads_known ? take(group[i]) : 0.0;
         sigma_ip    = spreads_known ? take("sigma_ip")    : 0.0;
         sigma_in    = spreads_known ? take("sigma_in")    : 0.0;
         sigma_ratio = spreads_known ? take("sigma_ratio") : 0.0;
         sigma_cmp   = spreads_known ? take("sigma_cmp")   : 0.0;
         sigma_tia   = spreads_known ? take("sigma_tia")   : 0.0;
+    endtask
+
+    // Without delays every pair switches at its edge, R = 0 in the closed
+    // form. A delay shifts the start and the end of a pair's half alike, so a
+    // record of the DC level can do without them.
+    bit delays_known = 1'b0;
+
+    task take_delays(input string path);
+        group.delete();
+        for (int p = 0; p < PAIRS; p++) group.push_back($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
+        delays_known = group_known(path, "activation delays");
+        for (int p = 0; p < PAIRS; p++) delay[p] = delays_known ? take(group[p]) : 0.0;
+    endtask
+
+    task take_noise(input string path);
+        group.delete();
+        group.push_back("noise_pair_white");
+        group.push_back("noise_pair_corner");
+        group.push_back("noise_bias_white");
+        group.push_back("noise_bias_corner");
+        group.push_back("noise_tia_white");
+        group.push_back("noise_tia_corner");
+        noise_known = group_known(path, "noise densities");
+        if (noise_on && !noise_known)
+            $fatal(1, "model: %s holds no noise densities, so the model must run with +nonoise", path);
+        pair_white  = noise_known ? take("noise_pair_white")  : 0.0;
+        pair_corner = noise_known ? take("noise_pair_corner") : 0.0;
+        bias_white  = noise_known ? take("noise_bias_white")  : 0.0;
+        bias_corner = noise_known ? take("noise_bias_corner") : 0.0;
+        tia_white   = noise_known ? take("noise_tia_white")   : 0.0;
+        tia_corner  = noise_known ? take("noise_tia_corner")  : 0.0;
     endtask
 
     task load(input string path);
@@ -207,6 +248,7 @@ module esstilt_model #(
         real   value;
         int    code;
 
+        if ($test$plusargs("nonoise")) noise_on = 1'b0;
         names = 0;
         hint  = 0;
         for (int p = 0; p < PAIRS; p++) expect_name($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
@@ -255,24 +297,19 @@ module esstilt_model #(
 
         for (int p = 0; p < PAIRS; p++) ip_nominal[p] = take($sformatf("ip_%0d_%0d", p / 32 + 1, p % 32));
         for (int p = 0; p < PAIRS; p++) in_nominal[p] = take($sformatf("in_%0d_%0d", p / 32 + 1, p % 32));
-        for (int p = 0; p < PAIRS; p++) delay[p]      = take($sformatf("delay_%0d_%0d", p / 32 + 1, p % 32));
         for (int i = 0; i < 5; i++) weight_nominal[i] = take($sformatf("trim_w%0d", i));
         weight_nominal[5]     = take("trim_wh");
         rf                    = take("rf");
         tau                   = take("tau");
         tia_offset_nominal    = take("tia_offset");
         cmp_threshold_nominal = take("cmp_threshold");
+        take_delays(path);
         take_spreads(path);
-        pair_white            = take("noise_pair_white");
-        pair_corner           = take("noise_pair_corner");
-        bias_white            = take("noise_bias_white");
-        bias_corner           = take("noise_bias_corner");
-        tia_white             = take("noise_tia_white");
-        tia_corner            = take("noise_tia_corner");
+        take_noise(path);
 
         check_ranges();
         set_coefficients();
-        set_noise_scales();
+        if (noise_known) set_noise_scales();
         nominal_die();
         loaded = 1'b1;
     endtask
@@ -303,7 +340,7 @@ module esstilt_model #(
             if (ip_nominal[p] <= 0.0 || in_nominal[p] <= 0.0)
                 $fatal(1, "model: unit currents of pair %0d must be positive", p);
             // A pair's events are resolved before its bench's next edge
-            if (delay[p] <= 0.0 || delay[p] >= HALF_PERIOD)
+            if (delays_known && (delay[p] <= 0.0 || delay[p] >= HALF_PERIOD))
                 $fatal(1, "model: delay of pair %0d must lie within a half period", p);
         end
         if (rf <= 0.0 || tau <= 0.0) $fatal(1, "model: rf and tau must be positive");
@@ -806,7 +843,6 @@ module esstilt_model #(
     endtask
 
     initial begin
-        if ($test$plusargs("nonoise")) noise_on = 1'b0;
         cmp = 1'b0;
         clear_sums();
         for (int s = 0; s < SOURCES; s++) sample[s] = 0.0;
@@ -861,6 +897,7 @@ module esstilt_model #(
         real current;
         real pole;
         real mean;
+        if (!noise_known) $fatal(1, "model: the parameter file holds no noise densities");
         current = tia_white * (1.0 + tia_corner / f)
                 + c * c * bias_white * (1.0 + bias_corner / f)
                 + PAIRS * pair_white * (0.5 + 0.25 * pair_corner / f);

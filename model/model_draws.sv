@@ -14,13 +14,16 @@ module model_draws;
     int    seed;
     int    clocks;
     real   pre;
+    bit    nominal;
 
     // The die and the noise take separate seeds so that a draw's die does not
-    // depend on how many noise samples the draws before it used
+    // depend on how many noise samples the draws before it used. With
+    // +nominal every draw is the nominal die.
     initial begin
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "draws: +params=FILE is missing");
         if (!$value$plusargs("draws=%d", draws) || draws < 1) $fatal(1, "draws: +draws=N is missing");
         if (!$value$plusargs("seed=%d", seed)) $fatal(1, "draws: +seed=S is missing");
+        nominal = $test$plusargs("nominal");
 
         model.load(params_path);
         model.die_seed   = seed;
@@ -28,7 +31,8 @@ module model_draws;
 
         for (int draw = 0; draw < draws; draw++) begin
             rst_n = 1'b0;
-            model.draw_die();
+            if (nominal) model.nominal_die();
+            else model.draw_die();
             model.restart();
             pre = model.imbalance(5'd16, 1'b0);
 

@@ -440,6 +440,27 @@ proc bench::cpu_seconds {log} {
     return [expr {$user + $system}]
 }
 
+# CPU seconds of this process and every child it has waited for, which
+# counts each ngspice, Icarus and vvp run of the bench
+proc bench::process_cpu {} {
+    set path /proc/self/stat
+    if {![file readable $path]} {
+        error "bench: $path cannot be read, so the bench's CPU cannot be counted"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    # the fields after the command name, which holds no closing parenthesis
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    set ticks [lrange $fields 11 14]
+    foreach value $ticks {
+        if {![string is entier -strict $value]} {
+            error "bench: $path holds '$value' where a CPU count belongs"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$ticks] / double([exec getconf CLK_TCK])}]
+}
+
 # Control lines that write vectors against time, one column each, to path
 proc bench::write_record {path vectors} {
     return "set wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata $path [join $vectors]\n"

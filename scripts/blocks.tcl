@@ -472,12 +472,25 @@ proc blocks::parameter_names {} {
     return $names
 }
 
-# Without spreads the mismatch sigmas are left out, which serves the
-# model's nominal die alone
-proc blocks::write_params {path parameters {spreads 1}} {
+# Groups named in omit are left out: spreads (the mismatch sigmas), which
+# only drawn dies need, noise (the densities), which only a record with noise
+# needs, and delays, without which the model's pairs switch at the edge
+proc blocks::write_params {path parameters {omit {}}} {
+    set patterns {spreads sigma_* noise noise_* delays delay_*}
+    foreach group $omit {
+        if {![dict exists $patterns $group]} {
+            error "blocks: no parameter group '$group'"
+        }
+    }
     set text ""
     foreach name [parameter_names] {
-        if {!$spreads && [string match sigma_* $name]} {
+        set left_out 0
+        foreach group $omit {
+            if {[string match [dict get $patterns $group] $name]} {
+                set left_out 1
+            }
+        }
+        if {$left_out} {
             continue
         }
         if {![dict exists $parameters $name]} {
@@ -498,6 +511,25 @@ proc blocks::write_params {path parameters {spreads 1}} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+# N sum of every copy in one trim state, from the operating point just run
+proc blocks::trim_sums {dir name state copies benches} {
+    variable pairs
+    set text ""
+    set names {}
+    foreach c $copies {
+        set terms {}
+        foreach b $benches {
+            for {set k 0} {$k < $pairs} {incr k} {
+                lappend terms i(vn_${c}_${b}_$k)
+            }
+        }
+        append text "let nsum_${state}_$c = [join $terms { + }]\n"
+        lappend names nsum_${state}_$c
+    }
+    append text [print_lines [file join $dir $name.$state.values] $names]
+    return $text
+}
+
 # Currents of every unit at code 16, the N sum of each copy in each trim
 # state, and I_REF of each copy. With noise, also the densities of one pair
 # alone and of bench 1 at full scale as the TIA would see them, each through
@@ -551,8 +583,11 @@ proc blocks::array_run {dir name header copies benches noise} {
             }
         }
     }
+    # The deck starts at code 16 with TRIMH low, so the first operating point
+    # gives that state's sums too
     append deck "op\n$lets"
     append deck [print_lines $values_path $names]
+    append deck [trim_sums $dir $name c16 $copies $benches]
 
     if {$noise} {
         foreach output {opair ofs} {
@@ -561,21 +596,12 @@ proc blocks::array_run {dir name header copies benches noise} {
         }
     }
 
-    set sum_names {}
     foreach {state code half} $trim_states {
-        append deck [trim_alter $code $half $vdd]
-        append deck "op\n"
-        foreach c $copies {
-            set terms {}
-            foreach b $benches {
-                for {set k 0} {$k < $pairs} {incr k} {
-                    lappend terms i(vn_${c}_${b}_$k)
-                }
-            }
-            append deck "let nsum_${state}_$c = [join $terms { + }]\n"
-            lappend sum_names nsum_${state}_$c
+        if {$state ne "c16"} {
+            append deck [trim_alter $code $half $vdd]
+            append deck "op\n"
+            append deck [trim_sums $dir $name $state $copies $benches]
         }
-        append deck [print_lines $dir/$name.$state.values [lrange $sum_names end-[expr {[llength $copies] - 1}] end]]
     }
     append deck "rusage all\nquit\n.endc\n.end\n"
 
@@ -606,8 +632,8 @@ proc blocks::array_run {dir name header copies benches noise} {
 }
 
 # Nominal TIA: offset at zero input, DC transfer at plus and minus 64 uA
-# differential, ac transimpedance and noise
-proc blocks::tia_nominal_run {dir header} {
+# differential, ac transimpedance and, with noise, the input noise
+proc blocks::tia_nominal_run {dir header noise} {
     variable fit_low
     variable fit_high
     set deck [head "esstilt model block run, amplifier" $header]
@@ -635,8 +661,10 @@ proc blocks::tia_nominal_run {dir header} {
     append deck "ac dec 20 100 10meg\n"
     append deck "let zmag = mag(v(outp_0) - v(outn_0)) / 2\n"
     append deck [bench::write_record [file join $dir tia_ac.txt] zmag]
-    append deck "noise v(outp_0,outn_0) ia_0 dec 25 $fit_low $fit_high 1\n"
-    append deck [noise_plots [file join $dir tia_noise]]
+    if {$noise} {
+        append deck "noise v(outp_0,outn_0) ia_0 dec 25 $fit_low $fit_high 1\n"
+        append deck [noise_plots [file join $dir tia_noise]]
+    }
     append deck "rusage all\nquit\n.endc\n.end\n"
 
     set log [run $dir tia $deck]
@@ -655,13 +683,17 @@ proc blocks::tia_nominal_run {dir header} {
     }
     lassign [spectrum [file join $dir tia_ac.txt] zmag] frequencies magnitudes
     set pole [corner_frequency $frequencies $magnitudes]
-    lassign [spectrum [file join $dir tia_noise.txt] onoise_spectrum] noise_frequencies noise_density
-    set input [lmap value $noise_density {expr {$value * $value / ($rf * $rf)}}]
-    return [dict create rf $rf tau [expr {1.0 / (2 * acos(-1) * $pole)}] \
+    set result [dict create rf $rf tau [expr {1.0 / (2 * acos(-1) * $pole)}] \
         operating_point [operating_point [file join $dir tia.op] 0] \
         tia_offset [dict get $values offset] i_ref [dict get $values iref] \
-        r_f [dict get $values r_f] noise [list $noise_frequencies $input] \
-        poly [poly_contributions [file join $dir tia_noise.contributions]] log $log]
+        r_f [dict get $values r_f] log $log]
+    if {$noise} {
+        lassign [spectrum [file join $dir tia_noise.txt] onoise_spectrum] noise_frequencies noise_density
+        set input [lmap value $noise_density {expr {$value * $value / ($rf * $rf)}}]
+        dict set result noise [list $noise_frequencies $input]
+        dict set result poly [poly_contributions [file join $dir tia_noise.contributions]]
+    }
+    return $result
 }
 
 # One trial of the search: each copy's probe as the input difference, one
@@ -912,7 +944,9 @@ proc blocks::tia_mismatch_run {dir header copies nodes} {
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
-proc blocks::nominal {dir} {
+# Without noise the runs leave out every noise analysis, and without delays
+# the activation run, which a noise-free record of the DC level does without
+proc blocks::nominal {dir {noise 1} {delays 1}} {
     variable pairs
     variable trim_states
     variable fit_low
@@ -922,7 +956,7 @@ proc blocks::nominal {dir} {
     set runs [dict create]
 
     # unit currents, trim weights, generator and bias noise
-    set arrays [array_run $dir arrays $header {0} {1 2} 1]
+    set arrays [array_run $dir arrays $header {0} {1 2} $noise]
     set values [dict get $arrays values]
     dict set runs arrays [dict get $arrays log]
     foreach b {1 2} {
@@ -937,34 +971,38 @@ proc blocks::nominal {dir} {
     }
     set parameters [dict merge $parameters [trim_weights $sums]]
 
-    lassign [dict get $arrays opair] frequencies one
-    lassign [dict get $arrays ofs] fs_frequencies fullscale
-    if {$frequencies ne $fs_frequencies} {
-        error "blocks: the two array noise runs differ in frequency"
+    if {$noise} {
+        lassign [dict get $arrays opair] frequencies one
+        lassign [dict get $arrays ofs] fs_frequencies fullscale
+        if {$frequencies ne $fs_frequencies} {
+            error "blocks: the two array noise runs differ in frequency"
+        }
+        lassign [separate_noise [lmap v $one {expr {$v * $v}}] [lmap v $fullscale {expr {$v * $v}}]] own coherent
+        lassign [fit_flicker $frequencies $own $fit_low $fit_high] white corner residual
+        dict set parameters noise_pair_white $white
+        dict set parameters noise_pair_corner $corner
+        dict set parameters fit_pair_residual $residual
+        lassign [fit_flicker $frequencies $coherent $fit_low $fit_high] white corner residual
+        dict set parameters noise_bias_white $white
+        dict set parameters noise_bias_corner $corner
+        dict set parameters fit_bias_residual $residual
+        dict set parameters poly_array_sources [lindex [dict get $arrays ofs_poly] 0]
     }
-    lassign [separate_noise [lmap v $one {expr {$v * $v}}] [lmap v $fullscale {expr {$v * $v}}]] own coherent
-    lassign [fit_flicker $frequencies $own $fit_low $fit_high] white corner residual
-    dict set parameters noise_pair_white $white
-    dict set parameters noise_pair_corner $corner
-    dict set parameters fit_pair_residual $residual
-    lassign [fit_flicker $frequencies $coherent $fit_low $fit_high] white corner residual
-    dict set parameters noise_bias_white $white
-    dict set parameters noise_bias_corner $corner
-    dict set parameters fit_bias_residual $residual
-    dict set parameters poly_array_sources [lindex [dict get $arrays ofs_poly] 0]
 
     # amplifier
-    set tia [tia_nominal_run $dir $header]
+    set tia [tia_nominal_run $dir $header $noise]
     dict set runs tia [dict get $tia log]
     foreach name {rf tau tia_offset i_ref r_f operating_point} {
         dict set parameters $name [dict get $tia $name]
     }
-    lassign [dict get $tia noise] frequencies density
-    lassign [fit_flicker $frequencies $density $fit_low $fit_high] white corner residual
-    dict set parameters noise_tia_white $white
-    dict set parameters noise_tia_corner $corner
-    dict set parameters fit_tia_residual $residual
-    dict set parameters poly_tia_sources [lindex [dict get $tia poly] 0]
+    if {$noise} {
+        lassign [dict get $tia noise] frequencies density
+        lassign [fit_flicker $frequencies $density $fit_low $fit_high] white corner residual
+        dict set parameters noise_tia_white $white
+        dict set parameters noise_tia_corner $corner
+        dict set parameters fit_tia_residual $residual
+        dict set parameters poly_tia_sources [lindex [dict get $tia poly] 0]
+    }
     if {abs([dict get $parameters i_ref] - [dict get $values iref_0]) > 1e-3 * [dict get $values iref_0]} {
         error "blocks: I_REF is [dict get $parameters i_ref] A beside the amplifier and [dict get $values iref_0] A beside the arrays"
     }
@@ -975,11 +1013,13 @@ proc blocks::nominal {dir} {
     dict set parameters cmp_threshold [lindex [dict get $comparator thresholds] 0]
 
     # activation
-    set delay [delay_run $dir $header]
-    dict set runs delay [dict get $delay log]
-    dict for {name value} $delay {
-        if {[string match delay_* $name]} {
-            dict set parameters $name $value
+    if {$delays} {
+        set delay [delay_run $dir $header]
+        dict set runs delay [dict get $delay log]
+        dict for {name value} $delay {
+            if {[string match delay_* $name]} {
+                dict set parameters $name $value
+            }
         }
     }
     dict set parameters runs $runs

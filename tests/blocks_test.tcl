@@ -165,13 +165,18 @@ proc round_parameters {} {
     return $parameters
 }
 
+proc file_lines {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
 runner::case params_written_one_a_line {
     set parameters [round_parameters]
     dict set parameters extra 1.0
     set path [blocks::write_params [file join $dir params.txt] $parameters]
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [file_lines $path]
     runner::true [expr {[llength $lines] == 64 * 3 + 27}] "[llength $lines] lines, expected 219"
     runner::true [expr {[lsearch $lines "ip_2_31 1.5e-06"] >= 0}] "no line ip_2_31"
     runner::true [expr {[lsearch -glob $lines "extra *"] < 0}] "an unknown name was written"
@@ -179,12 +184,33 @@ runner::case params_written_one_a_line {
 
 runner::case params_without_spreads {
     set parameters [dict remove [round_parameters] sigma_ip sigma_tia]
-    set path [blocks::write_params [file join $dir nominal.txt] $parameters 0]
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set path [blocks::write_params [file join $dir nominal.txt] $parameters spreads]
+    set lines [file_lines $path]
     runner::true [expr {[llength $lines] == 64 * 3 + 16}] "[llength $lines] lines, expected 208"
     runner::true [expr {[lsearch -glob $lines "sigma_*"] < 0}] "a spread was written"
+}
+
+runner::case params_without_spreads_or_noise {
+    set parameters [dict remove [round_parameters] sigma_ip noise_tia_white]
+    set path [blocks::write_params [file join $dir quiet.txt] $parameters {spreads noise}]
+    set lines [file_lines $path]
+    runner::true [expr {[llength $lines] == 64 * 3 + 10}] "[llength $lines] lines, expected 202"
+    runner::true [expr {[lsearch -glob $lines "noise_*"] < 0}] "a noise entry was written"
+    runner::true [expr {[lsearch -glob $lines "delay_2_31 *"] >= 0}] "no line delay_2_31"
+}
+
+runner::case params_without_delays {
+    set parameters [dict remove [round_parameters] sigma_ip noise_tia_white delay_1_0]
+    set path [blocks::write_params [file join $dir level.txt] $parameters {spreads noise delays}]
+    set lines [file_lines $path]
+    runner::true [expr {[llength $lines] == 64 * 2 + 10}] "[llength $lines] lines, expected 138"
+    runner::true [expr {[lsearch -glob $lines "delay_*"] < 0}] "a delay was written"
+    runner::true [expr {[lsearch -glob $lines "in_2_31 *"] >= 0}] "no line in_2_31"
+}
+
+runner::case params_refuse_an_unknown_group {
+    runner::fails {blocks::write_params [file join $dir group.txt] [round_parameters] densities} "densities"
+    runner::true [expr {![file exists [file join $dir group.txt]]}] "a file was written"
 }
 
 runner::case params_refuse_a_missing_entry {

@@ -219,6 +219,46 @@ runner::case partial_spreads_fail {
     refused partial [lsearch -all -inline -not -regexp $nominal {^sigma_tia }] "10 of the 11 mismatch spreads"
 }
 
+runner::case quiet_record_needs_no_noise_densities {
+    set path [file join $dir params_quiet.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^(sigma|noise)_}]
+    set rows [run_record $path [stream quiet 4 200] +nonoise]
+    runner::true [expr {[lindex $rows end 4] == 1}] "DONE is not high at the end"
+}
+
+# The level at 1/8 moves by under 1 uV when every pair switches at its edge
+runner::case level_without_delays {
+    set path [file join $dir params_level.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^(sigma|noise|delay)_}]
+    set stream [stream level 1 400]
+    set with [column_mean [run_record $params $stream +nonoise] 272 1]
+    set without [column_mean [run_record $path $stream +nonoise] 272 1]
+    runner::near $without $with 1e-6
+}
+
+runner::case partial_delays_fail {
+    refused partial_delays [lsearch -all -inline -not -regexp $nominal {^delay_2_7 }] "63 of the 64 activation delays"
+}
+
+runner::case noisy_record_needs_noise_densities {
+    set path [file join $dir params_quiet_noisy.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^noise_}]
+    runner::fails {run_record $path [stream quiet_noisy 4 10]} "holds no noise densities"
+}
+
+runner::case partial_noise_densities_fail {
+    refused partial_noise [lsearch -all -inline -not -regexp $nominal {^noise_tia_corner }] "5 of the 6 noise densities"
+}
+
+runner::case draws_of_the_nominal_die_agree {
+    set path [file join $dir params_nominal_draws.txt]
+    write_lines $path [lsearch -all -inline -not -regexp $nominal {^(sigma|noise)_}]
+    set lines [split [string trim [exec vvp -n $draws +params=$path +draws=2 +seed=3 +nominal +nonoise 2>@1]] \n]
+    set rows [lsearch -all -inline -regexp $lines {^\d+ }]
+    runner::true [expr {[llength $rows] == 2}] "[llength $rows] draw lines for 2 draws"
+    runner::true [expr {[lrange [lindex $rows 0] 1 end] eq [lrange [lindex $rows 1] 1 end]}] "the nominal draws differ: $rows"
+}
+
 runner::case missing_parameter_file_fails {
     runner::fails {run_record [file join $dir absent.txt] [stream refusal 4 10] +nonoise} "cannot open"
 }
