@@ -409,6 +409,12 @@ steer cells on the phase lines.
      - 16.5
      - 15.5
      - system, *model*
+   * - P/N imbalance after the model's search, nominal die (%)
+     - at most 3 (own row)
+     - 0.192
+     - 0.138
+     - 0.077
+     - model_search, *model*, CI of b2bc964
    * - P/N imbalance, worst of 1,000 mismatch draws (%)
      - at most 3
      - 1.31
@@ -651,7 +657,7 @@ the fanout count cannot be other than zero. The interface delays of flow/constra
 edges and the steer latches of section 3.1. Synthesis merges TAP2[k] with FIR
 bit k + 1, which holds the same value, so 81 of the 112 registers remain. The
 table below gives the figures of the flow's own reports in the flow bench's
-run in the CI of 4c4e55d.
+run in the clean-clone CI of b2bc964.
 
 .. list-table::
    :header-rows: 1
@@ -673,7 +679,7 @@ run in the CI of 4c4e55d.
    * - worst setup slack over the three corners (ns)
      - 7.02 (CMPCLK output)
    * - flow time with one thread (s)
-     - 97 wall, 84 CPU in the steps' logs
+     - 101 wall, 80 CPU in the steps' logs
 
 7. Real-number model
 --------------------

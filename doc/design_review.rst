@@ -574,7 +574,12 @@ noise slope, and the agreement at one code) are still open.
        the noise analyses and the activation run (doc/failures.rst, entry
        35), and the first operating point of the array run gives code 16's
        sums.
-     - SPEED_T7
+     - The clean-clone CI run of b2bc964: the fault caught by
+       model_search_nominal at 7.67% to 7.94% in 38 s of fault time (931 s
+       in the CI run of 29e2177), the part after each system transient 1.5%
+       to 2.0% of the run's CPU, every transistor figure unchanged and the
+       agreement within 0.0001% of full scale of before, and 2,436 s of wall
+       time, 0.67 of the ratio of 4a1f9c8 (doc/speed.rst, section 13).
    * - T8
      - The flow reports were read less strictly than the rows claimed.
      - medium
@@ -586,7 +591,8 @@ noise slope, and the agreement at one code) are still open.
        rising edge.
      - 36 cases of tests/flow_test.tcl, among them a missing count, a lost
        column, a wrong difference and a missing group, and the flow bench in
-       CI (FLOW_T8).
+       the clean-clone CI run of b2bc964 (0 violations of each kind, slack
+       0.761, 0.727 and 0.225 ns).
    * - T10
      - Documentation slips: CMPCLK placed in the 15th clock of a slot, 113
        registers, a table without its sentence, DONE missing from the block

@@ -657,3 +657,148 @@ this machine is one of the faster ones. ``make system`` on a fresh clone of
 4a1f9c8 with the same target, three runs side by side and nothing else on
 the machine, took 977 s, 937 s and 1,113 s of ngspice CPU, and 1,292 s of
 wall time with the build.
+
+13. The model fault on a short bench and leaner block runs
+----------------------------------------------------------
+
+Two changes cut CI without touching any transient deck. The fault with the
+trim switches inverted is aimed at the model_search bench, which makes the
+nominal block runs without noise analyses or activation run and runs the
+model's search on the nominal die, 17 s to 18 s of block CPU a corner, in
+place of the whole model bench at three corners. The system bench's
+agreement record runs without noise and without activation delays (datasheet
+section 7, doc/failures.rst, entry 35), so after its transient it makes only
+the array run (now one operating point fewer, since the first gives code
+16's sums), the amplifier's operating points and .ac, and the comparator's
+threshold. The system bench prints the CPU of this part (after_cpu_s) and
+its share of the whole run's CPU (after_share_pct), both read from the
+bench process's own and its children's CPU counts. The transient deck is
+the same, line for line, as in the CI run of 29e2177 (system.sp of the tt run
+at 1/2 compared with its paths masked), so no slice comparison was needed.
+
+The clean-clone CI run of b2bc964 on an 8-core machine passed in 2,436 s of
+wall time with 15,212 s of CPU. Both configurations ended SIGNOFF PASS, with
+25 of 25 rows and 3 of 3 faults in the models configuration, and
+``make test`` passed 1,430 cases. Every transistor figure equals that of the
+CI run of 29e2177 in values.csv. The nine model agreement figures moved by at
+most 0.000094% of full scale (slow_cold, 7/8), from the delays now left out.
+The part after each system transient took 17.2 s to 19.9 s of CPU, 1.5% to
+2.0% of its run, against 229 s of wall time, most of it the activation run's
+190 s of CPU, at tt and 1/2 in the CI run of 29e2177. The table below
+gives the parts of the run, from its log and run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+   * - build and ``make test`` (1,430 cases)
+     - about 110
+   * - rows of the models configuration, seven at a time, ended by
+       calib_reset at slow_cold (1,681 s to 2,285 s into the rows)
+     - 2,288
+   * - flow bench, 1,677 s into the rows
+     - 101
+   * - three planted faults of the models configuration, after the rows
+       (the model fault on model_search at three corners side by side)
+     - 38
+   * - whole run
+     - 2,436
+
+The table below gives each bench's CPU in that run, the sum of the
+``ngspice cpu`` and ``model cpu`` lines of its logs. The deck benches
+(bias_loop, comparator, phase_gap, tia_loop) log no CPU, so their summed wall
+time of single-thread runs stands in, and so does the flow's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (s)
+   * - system
+     - 9
+     - 9,603 (transients 891 s to 1,296 s)
+   * - calib
+     - 23
+     - 1,770
+   * - model
+     - 3
+     - 1,102
+   * - calib_reset
+     - 1
+     - 604
+   * - noise
+     - 3
+     - 596
+   * - phase_gap
+     - 3
+     - 411 (wall)
+   * - calib_hold
+     - 3
+     - 410
+   * - comparator
+     - 30
+     - 100 (wall)
+   * - flow
+     - 1
+     - 101 (wall)
+   * - startup
+     - 3
+     - 94
+   * - tia_loop
+     - 3
+     - 58 (wall)
+   * - model_search
+     - 3
+     - 54
+   * - bias_loop
+     - 3
+     - 20 (wall)
+   * - logic
+     - 1
+     - 1
+
+The measure of section 12, the CI run's wall time over the ngspice CPU of its
+own system transient at tt and 1/2, is given below for every CI run that
+recorded both. Sections 8 to 11 do not give that run's CPU for the earlier
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - Wall time (s)
+     - Rows (s)
+     - Faults (s)
+     - tt, 1/2 transient CPU (s)
+     - Ratio
+   * - 4a1f9c8, a slower machine
+     - 7,576
+     - 5,499
+     - 1,834
+     - 2,082
+     - 3.64
+   * - 29e2177
+     - 3,947
+     - 2,906
+     - 931
+     - 1,107
+     - 3.57
+   * - b2bc964
+     - 2,436
+     - 2,288
+     - 38
+     - 999
+     - 2.44
+
+The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
+machine as slow as that one about 88 minutes, but above the aim of 0.6. The
+rows now end with calib_reset at slow_cold, which started after the first
+wave of system runs, and with the last two system runs (ended 2,068 s into
+the rows). The specification's aim of 30 minutes for CI is still not met.
+
+``make system`` on a fresh clone of b2bc964, three runs side by side and
+nothing else on the machine, ended with status 0 after 1,197 s of wall time
+with the build. Its transients took 982 s, 978 s and 1,170 s of ngspice CPU
+at 1/8, 1/2 and 7/8, with every figure of the tt column.

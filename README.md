@@ -65,6 +65,7 @@ of those transistors gave at the same corner.
 | Phase gap at the farthest cell, shortest and longest (ns) | 1.5 to 3 (own rows) | 2.05, 2.19 | 2.73, 2.88 | 1.62, 1.71 | phase_gap |
 | Smallest generator drain margin, Vds - Vdsat (mV) | reported | 96.1 | 90.9 | 109.0 | system |
 | Model against transistors at 1/8, 1/2, 7/8 (% FS) | at most 0.5 | 0.100, 0.000, 0.101 | 0.087, 0.003, 0.098 | 0.002, 0.001, 0.004 | system, *model* and transistors |
+| P/N imbalance after the model's search, nominal die (%) | at most 3 (own row) | 0.192 | 0.138 | 0.077 | model_search, *model*, CI of b2bc964 |
 | P/N imbalance, worst of 1,000 mismatch draws (%) | at most 3 | 1.31 | 1.27 | 1.06 | model, *model* |
 | Second harmonic, 1 kHz half-scale sine (dBc) | at most -70 (stretch) | -97.1 | -97.1 | -97.0 | model, *model* |
 | Tilt noise through the 700 Hz, Q = 100 mirror, full scale (mdeg rms) | recorded | 2.66 | 2.61 | 2.76 | model, *model* density |
@@ -72,14 +73,14 @@ of those transistors gave at the same corner.
 | Logic bench failures, of 1,249 checks | 0 | 0 | | | logic, no corner, *model* around the logic |
 | Output bits unknown after reset | 0 | 0 | | | logic, reset test, no corner |
 | Detailed-route violations of the logic | 0 | 0 | | | flow, no corner |
-| Worst setup or hold slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.761, 0.225 | | | flow, no corner |
+| Worst setup or hold slack of the logic, slow, slow_hot and fast Liberty, 5% derate (ns) | at least 0 | 0.761, 0.727, 0.225 | | | flow, no corner, slow_hot from the CI of b2bc964 |
 
 Every row of the specification is met at all three corners and in the 20
 mismatch samples, and so are the project's own rows. The supply current is a
 row at tt alone, and the other two corners are given for reference. The logic
 and flow rows run once with no corner and stand in the tt column. The flow's
-slack is the worse of setup and hold at each of the kit's slow and fast
-Liberty corners. signoff marks the rows of the models configuration "met on
+slack is the worse of setup and hold at each of the kit's slow (-40 C),
+slow_hot (100 C) and fast Liberty corners. signoff marks the rows of the models configuration "met on
 the schematic", because every block but gen_array is still a schematic.
 `signoff run signoff/esstilt.toml` and `signoff run signoff/gen_array.toml`
 both end SIGNOFF PASS, and every planted fault is caught. The model's search
@@ -105,7 +106,12 @@ of 4c4e55d, so the difference lies in the machine and not in the project
 (doc/speed.rst, section 11). The clean-clone CI run of 29e2177, which
 changes only `make system`, a message of the logic bench and documents,
 again gave every figure and verdict of the table, in 3,947 s of wall time and
-21,143 s of CPU (doc/speed.rst, section 12). The specification's aim of
+21,143 s of CPU (doc/speed.rst, section 12). The clean-clone CI run of
+b2bc964, which aims the model fault at the short model_search bench and
+leaves the noise analyses and the activation run out of the system bench's
+agreement record, gave every transistor figure of the table again, moved the
+model agreement by at most 0.0001% of full scale, and took 2,436 s of wall
+time and 15,212 s of CPU (doc/speed.rst, section 13). The specification's aim of
 30 minutes for CI is not met, and signoff/pending says so. The flow took 97 s
 beside the long transistor runs, and the logic bench 1 s. The system bench
 takes the search with the plain step control and loosens it only after the
@@ -128,10 +134,10 @@ table below gives the two.
 `make system` runs the system bench at tt through `signoff sim`, three runs
 side by side (1/8, 1/2 and 7/8, the densities that the rows name), and
 prints every row, and make takes signoff sim's exit status. On a fresh
-clone of 4a1f9c8 with the target as it stands, on an 8-core machine, every
-row was met and it ended with status 0 after 1,292 s of wall time with the
-build. The runs took 977 s, 937 s and 1,113 s of ngspice CPU and need about
-8 GB of memory together (2.6 GB a run). A row left without its figure made
+clone of b2bc964, on an 8-core machine with nothing else running, every row
+was met and it ended with status 0 after 1,197 s of wall time with the
+build. The transients took 982 s, 978 s and 1,170 s of ngspice CPU, and the
+runs need about 8 GB of memory together (2.6 GB a run). A row left without its figure made
 signoff sim exit non-zero (doc/failures.rst, entry 34), and a missed row has
 not been tried.
 `make` builds the logic for the benches and draws the generator array into
@@ -164,7 +170,7 @@ alone (benches/array_noise.sp), under the locked limits of
 signoff/gen_array.limits.toml. Each configuration carries planted faults
 ([[fault]] entries with their patches in tests/faults/) that the run must
 catch: a small Miller capacitor of the TIA, trim switches driven from the
-wrong inverter and a search that keeps its bit on the wrong comparator level
+wrong inverter (caught on the short model_search bench) and a search that keeps its bit on the wrong comparator level
 in the models configuration, and a floating dummy gate in the array's. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its
 reason, which CI prints.
