@@ -791,9 +791,20 @@ runs.
      - 38
      - 999
      - 2.44
+   * - 3483615, documents only
+     - 2,386
+     - 2,242
+     - 41
+     - 913
+     - 2.61
 
 The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
 machine as slow as that one about 88 minutes, but above the aim of 0.6. The
+clean-clone CI run of 3483615, which changes only documents, gave the same
+values.csv line for line and passed in 2,386 s with 14,905 s of CPU, but its
+tt run at 1/2 took 913 s, so its ratio is 0.72 of 4a1f9c8's. The rows end
+with runs that do not include that one, so the measure moves with the
+machine's spread of about 10% between the runs of one CI. The
 rows now end with calib_reset at slow_cold, which started after the first
 wave of system runs, and with the last two system runs (ended 2,068 s into
 the rows). The specification's aim of 30 minutes for CI is still not met.
@@ -802,3 +813,7 @@ the rows). The specification's aim of 30 minutes for CI is still not met.
 nothing else on the machine, ended with status 0 after 1,197 s of wall time
 with the build. Its transients took 982 s, 978 s and 1,170 s of ngspice CPU
 at 1/8, 1/2 and 7/8, with every figure of the tt column.
+
+CI now runs ``make test`` in the background beside the sign-off, after the
+build, on the core that the array's configuration leaves free once its short
+runs end. It took about 100 s before the rows started in the runs above.
