@@ -814,6 +814,9 @@ nothing else on the machine, ended with status 0 after 1,197 s of wall time
 with the build. Its transients took 982 s, 978 s and 1,170 s of ngspice CPU
 at 1/8, 1/2 and 7/8, with every figure of the tt column.
 
-CI now runs ``make test`` in the background beside the sign-off, after the
-build, on the core that the array's configuration leaves free once its short
-runs end. It took about 100 s before the rows started in the runs above.
+Running ``make test`` in the background beside the sign-off, to save its
+100 s, was tried in the clean-clone CI run of 756886f and taken back. The
+test target rebuilds the logic and the layout first, and removed
+build/layout/gen_array.gds while both configurations were reading it, so
+every run of that CI failed on the missing layout within 160 s. CI runs
+``make test`` before the sign-off again.
