@@ -797,6 +797,12 @@ runs.
      - 41
      - 913
      - 2.61
+   * - f10b9f9, documents and the CI script as at 3483615
+     - 2,318
+     - 2,172
+     - 40
+     - 874
+     - 2.65
 
 The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
 machine as slow as that one about 88 minutes, but above the aim of 0.6. The
@@ -804,7 +810,11 @@ clean-clone CI run of 3483615, which changes only documents, gave the same
 values.csv line for line and passed in 2,386 s with 14,905 s of CPU, but its
 tt run at 1/2 took 913 s, so its ratio is 0.72 of 4a1f9c8's. The rows end
 with runs that do not include that one, so the measure moves with the
-machine's spread of about 10% between the runs of one CI. The
+machine's spread of about 10% between the runs of one CI. The clean-clone CI
+run of f10b9f9 again gave the same values.csv line for line, in 2,318 s with
+14,374 s of CPU, and a ratio of 0.73 of 4a1f9c8's. Over these three runs the
+measure lies at 0.67 to 0.73, so the bound of 0.7 is met in one of them and
+not held with margin, and signoff/pending says so under ci_time. The
 rows now end with calib_reset at slow_cold, which started after the first
 wave of system runs, and with the last two system runs (ended 2,068 s into
 the rows). The specification's aim of 30 minutes for CI is still not met.
