@@ -88,19 +88,11 @@ set model_cpu [expr {$model_cpu + $cpu}]
 set codes {}
 set pre {}
 set residues {}
-foreach line [split [string trim $text] \n] {
-    set values [regexp -all -inline {\S+} $line]
-    if {[llength $values] == 4 && [string is integer -strict [lindex $values 0]]} {
-        lassign $values index code before after
-        foreach value [list $code $before $after] {
-            if {![string is double -strict $value]} {
-                error "model: draw line '$line' holds '$value', not a number"
-            }
-        }
-        lappend codes $code
-        lappend pre $before
-        lappend residues $after
-    }
+foreach row [bench::draw_results $text] {
+    lassign $row index code before after
+    lappend codes $code
+    lappend pre $before
+    lappend residues $after
 }
 if {[llength $residues] != $draws} {
     error "model: [llength $residues] draws reported in draws.log, $draws expected"

@@ -27,20 +27,11 @@ dict for {name log} [dict get $parameters runs] {
 set vvp [bench::compile_model $dir model_draws]
 lassign [bench::run_model $vvp [file join $dir search.log] \
     [list params=$params draws=1 seed=1 nominal nonoise]] text model_cpu
-set rows [lsearch -all -inline -regexp [split $text \n] {^0 }]
+set rows [bench::draw_results $text]
 if {[llength $rows] != 1} {
     error "model_search: [llength $rows] result lines in search.log, one expected"
 }
-set values [regexp -all -inline {\S+} [lindex $rows 0]]
-if {[llength $values] != 4} {
-    error "model_search: the result line '[lindex $rows 0]' does not hold four numbers"
-}
-lassign $values index code before after
-foreach value [list $code $before $after] {
-    if {![string is double -strict $value]} {
-        error "model_search: the result line '[lindex $rows 0]' holds '$value', not a number"
-    }
-}
+lassign [lindex $rows 0] index code before after
 
 puts "model_search: the figures below come from the model on the nominal die of this corner's block runs"
 bench::figure code     $code

@@ -103,6 +103,25 @@ proc bench::run_model {vvp log plusargs} {
     return [list $text [expr {$user + $system}]]
 }
 
+# Result lines of model_draws, one a draw: index, final code, pre-trim and
+# post-search imbalance of the worse bench in percent. Lines of four fields
+# that start with an integer are results, and each must hold numbers.
+proc bench::draw_results {text} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 4 && [string is integer -strict [lindex $values 0]]} {
+            foreach value [lrange $values 1 end] {
+                if {![string is double -strict $value]} {
+                    error "bench: draw line '$line' holds '$value', not a number"
+                }
+            }
+            lappend rows $values
+        }
+    }
+    return $rows
+}
+
 # Stream file of a model program, one bit a line
 proc bench::write_stream {path bits} {
     set channel [open $path w]

@@ -14,6 +14,16 @@ file mkdir $dir
 
 set divider "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n"
 
+runner::case draw_results_keep_result_lines {
+    set rows [bench::draw_results "VCD info: none\n0 15.5 0.0605 0.1924\n1 16.0 0.3 0.2\nmodel cpu 0.02 0.00\n"]
+    runner::true [expr {[llength $rows] == 2}] "[llength $rows] result lines, expected 2"
+    runner::true [expr {[lindex $rows 0 3] eq "0.1924"}] "first row is '[lindex $rows 0]'"
+}
+
+runner::case draw_results_refuse_a_garbled_line {
+    runner::fails {bench::draw_results "0 15.5 nan% 0.19\n"} "not a number"
+}
+
 runner::case clean_run_gives_cpu_time {
     set log [bench::run_ngspice $dir clean "$divider.control\nop\nprint v(b)\n.endc\n.end\n"]
     runner::true [regexp -line {^v\(b\) = 7\.50+e-01} $log] "the divider did not give 0.75 V"
