@@ -803,6 +803,12 @@ runs.
      - 40
      - 874
      - 2.65
+   * - b6b2dcd, one reader of the draw lines
+     - 2,445
+     - 2,298
+     - 46
+     - 962
+     - 2.54
 
 The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
 machine as slow as that one about 88 minutes, but above the aim of 0.6. The
@@ -812,9 +818,13 @@ tt run at 1/2 took 913 s, so its ratio is 0.72 of 4a1f9c8's. The rows end
 with runs that do not include that one, so the measure moves with the
 machine's spread of about 10% between the runs of one CI. The clean-clone CI
 run of f10b9f9 again gave the same values.csv line for line, in 2,318 s with
-14,374 s of CPU, and a ratio of 0.73 of 4a1f9c8's. Over these three runs the
-measure lies at 0.67 to 0.73, so the bound of 0.7 is met in one of them and
-not held with margin, and signoff/pending says so under ci_time. The
+14,374 s of CPU, and a ratio of 0.73 of 4a1f9c8's. The clean-clone CI run of
+b6b2dcd, which gives the model bench and the model_search bench one reader of
+the draw lines, gave the same values.csv again, with make test at 1,432
+cases, in 2,445 s with 15,388 s of CPU, a ratio of 0.70 of 4a1f9c8's. Over
+these four runs the measure lies at 0.67 to 0.73, so the bound of 0.7 is met
+in two of them and not held with margin, and signoff/pending says so under
+ci_time. The
 rows now end with calib_reset at slow_cold, which started after the first
 wave of system runs, and with the last two system runs (ended 2,068 s into
 the rows). The specification's aim of 30 minutes for CI is still not met.
