@@ -183,12 +183,15 @@ of the characteristics table as the run of 4c4e55d did.
        input device and draws no DC current. The thermal noise of the
        source resistance counts toward the VREF noise below.
    * - VREF accuracy
-     - within 1.9% of 0.5 V
+     - within 1.9% of 0.5 V at tt, slow_cold and fast_hot
      - A VREF error is a gain error of the same share, which moves the levels
        at 1/8 and 7/8 (0.6 V either way) by 0.375 times that share of full
-       scale. The worst level error, 0.264% at 7/8 and slow_cold, leaves
-       0.736% of full scale to the 1% limit, or 1.96% of VREF. The figures
-       of the characteristics table hold at 0.5 V exactly.
+       scale. The worst level error of the three corners, 0.264% at 7/8 and
+       slow_cold, leaves 0.736% of full scale to the 1% limit, or 1.96% of
+       VREF. At ss, 1.71 V and 85 C the circuit's own level error is larger,
+       and a VREF error of 1.9% takes the levels at 1/8 and 7/8 over the 1%
+       limit there. The figures of the characteristics table hold at 0.5 V
+       exactly.
    * - VREF noise, 10 Hz to 50 kHz
      - at most 85 uV rms, or 88 uV rms if white
      - The circuit's own 55.7 uV rms at fast_hot, the worst corner, leaves
