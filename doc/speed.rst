@@ -809,6 +809,12 @@ runs.
      - 46
      - 962
      - 2.54
+   * - 1bd271a, documents only
+     - 3,008
+     - 2,818
+     - 60
+     - 1,180
+     - 2.55
 
 The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
 machine as slow as that one about 88 minutes, but above the aim of 0.6. The
@@ -824,8 +830,10 @@ the draw lines, gave the same values.csv again, with make test at 1,432
 cases, in 2,445 s with 15,388 s of CPU, a ratio of 0.70 of 4a1f9c8's. Over
 these four runs the measure lies at 0.67 to 0.73, so the bound of 0.7 is met
 in two of them and not held with margin, and signoff/pending says so under
-ci_time. The
-rows now end with calib_reset at slow_cold, which started after the first
+ci_time. The clean-clone CI run of 1bd271a, which changes only the
+datasheet, passed in 3,008 s with 18,674 s of CPU on a machine whose system
+transients took 1,105 s to 1,636 s of ngspice CPU, and its ratio is 0.70 of
+4a1f9c8's. Its dc_level figures are those of the README's table. The rows now end with calib_reset at slow_cold, which started after the first
 wave of system runs, and with the last two system runs (ended 2,068 s into
 the rows). The specification's aim of 30 minutes for CI is still not met.
 
