@@ -827,15 +827,17 @@ run of f10b9f9 again gave the same values.csv line for line, in 2,318 s with
 14,374 s of CPU, and a ratio of 0.73 of 4a1f9c8's. The clean-clone CI run of
 b6b2dcd, which gives the model bench and the model_search bench one reader of
 the draw lines, gave the same values.csv again, with make test at 1,432
-cases, in 2,445 s with 15,388 s of CPU, a ratio of 0.70 of 4a1f9c8's. Over
-these four runs the measure lies at 0.67 to 0.73, so the bound of 0.7 is met
-in two of them and not held with margin, and signoff/pending says so under
-ci_time. The clean-clone CI run of 1bd271a, which changes only the
-datasheet, passed in 3,008 s with 18,674 s of CPU on a machine whose system
-transients took 1,105 s to 1,636 s of ngspice CPU, and its ratio is 0.70 of
-4a1f9c8's. Its dc_level figures are those of the README's table. The rows now end with calib_reset at slow_cold, which started after the first
-wave of system runs, and with the last two system runs (ended 2,068 s into
-the rows). The specification's aim of 30 minutes for CI is still not met.
+cases, in 2,445 s with 15,388 s of CPU, a ratio of 0.698 of 4a1f9c8's. The
+clean-clone CI run of 1bd271a, which changes only the datasheet, passed in
+3,008 s with 18,674 s of CPU on a machine whose system transients took
+1,105 s to 1,636 s of ngspice CPU. Its ratio is 0.701 of 4a1f9c8's, and its
+nine dc_level figures are those of the README's table. Over these five runs
+the measure lies at 0.67 to 0.73, so the bound of 0.7 is met in two of them
+(b2bc964 and b6b2dcd) and not held with margin, and signoff/pending says so
+under ci_time. The rows now end with calib_reset at slow_cold, which started
+after the first wave of system runs, and with the last two system runs
+(ended 2,068 s into the rows). The specification's aim of 30 minutes for CI
+is still not met.
 
 ``make system`` on a fresh clone of b2bc964, three runs side by side and
 nothing else on the machine, ended with status 0 after 1,197 s of wall time
