@@ -579,9 +579,9 @@ noise slope, and the agreement at one code) are still open.
        in the CI run of 29e2177), the part after each system transient 1.5%
        to 2.0% of the run's CPU, every transistor figure unchanged and the
        agreement within 0.0001% of full scale of before, and 2,436 s of wall
-       time, 0.67 of the ratio of 4a1f9c8, and 0.72, 0.73, 0.698 and 0.701 in
-       the CI runs of 3483615, f10b9f9, b6b2dcd and 1bd271a (doc/speed.rst,
-       section 13).
+       time, 0.67 of the ratio of 4a1f9c8, and 0.72, 0.73, 0.698, 0.701 and
+       0.725 in the CI runs of 3483615, f10b9f9, b6b2dcd, 1bd271a and
+       b348a70 (doc/speed.rst, section 13).
    * - T8
      - The flow reports were read less strictly than the rows claimed.
      - medium

@@ -815,6 +815,12 @@ runs.
      - 60
      - 1,180
      - 2.55
+   * - b348a70, documents only
+     - 3,222
+     - 3,005
+     - 53
+     - 1,221
+     - 2.64
 
 The ratio of b2bc964 is 0.67 of that of 4a1f9c8, under the 0.7 that leaves a
 machine as slow as that one about 88 minutes, but above the aim of 0.6. The
@@ -831,8 +837,11 @@ cases, in 2,445 s with 15,388 s of CPU, a ratio of 0.698 of 4a1f9c8's. The
 clean-clone CI run of 1bd271a, which changes only the datasheet, passed in
 3,008 s with 18,674 s of CPU on a machine whose system transients took
 1,105 s to 1,636 s of ngspice CPU. Its ratio is 0.701 of 4a1f9c8's, and its
-nine dc_level figures are those of the README's table. Over these five runs
-the measure lies at 0.67 to 0.73, so the bound of 0.7 is met in two of them
+nine dc_level figures are those of the README's table. The clean-clone CI
+run of b348a70, which changes only documents, passed in 3,222 s with 20,305 s
+of CPU, with system transients of 1,188 s to 1,718 s of ngspice CPU, the
+same nine dc_level figures and a ratio of 0.725 of 4a1f9c8's. Over these six
+runs the measure lies at 0.67 to 0.73, so the bound of 0.7 is met in two of them
 (b2bc964 and b6b2dcd) and not held with margin, and signoff/pending says so
 under ci_time. The rows now end with calib_reset at slow_cold, which started
 after the first wave of system runs, and with the last two system runs
